@@ -1,0 +1,157 @@
+* stability.sp    Loop gain by double injection, core and Krummenacher loops
+.include $ROOT/spice/preamp.spice
+.include $ROOT/benches/fixture.spice
+
+* ------------------------------------------------------------------------------
+* Top level with both loops brought out
+* ------------------------------------------------------------------------------
+* Same blocks as preamp. The core input (inc) and the Krummenacher sense
+* input are ports, so the bench can insert its injection sources.
+.subckt preamp_loop in inc out sense en low_gain low_gain_n ibias vdd vss
+Xbias  vdd vss ibias en vbp vcp vcn vbk vbk6 vref off on hold hold_n prech prech_n bias_gate
+Xcore  vdd vss inc out vbp vcp vcn csa_core
+Xrange vdd vss in out low_gain low_gain_n hold hold_n off lg lg_n range_sw
+Xkrum  vdd vss in sense vref vbk vbk6 lg lg_n hold hold_n prech krum_fb
+.ends preamp_loop
+
+* ------------------------------------------------------------------------------
+* Supply, pins and detector
+* ------------------------------------------------------------------------------
+Vdd    vdd 0 {vdd}
+Xen    en pin_driver level={vdd}
+Vlg    lg_s 0 0
+Rlg    lg_s lg 1k
+Vlgn   lgn_s 0 {vdd}
+Rlgn   lgn_s lgn 1k
+Xdac   vdd vdd ib dac_mirror
+Xamp   in inc out sense en lg lgn ib vdd 0 preamp_loop
+Cd     in 0 100f
+Ileak  in 0 1n
+Cl     out 0 20f
+
+* ------------------------------------------------------------------------------
+* Injection at both breaks, the core input and the Krummenacher sense input
+* ------------------------------------------------------------------------------
+Vcore  in inc dc 0 ac 0
+Icore  0 inc dc 0 ac 0
+Vkrum  out sense dc 0 ac 0
+Ikrum  0 sense dc 0 ac 0
+
+* One amplifier is swept case by case, because the hold loop inside the
+* Krummenacher loop makes a joint operating point of many copies fragile.
+.options rshunt=1e12
+.nodeset v(xamp.xkrum.hnode)={vdd-0.45} v(xamp.xkrum.hs)={vdd-0.45} v(out)=0.36 v(sense)=0.36 v(in)=0.35 v(inc)=0.35 v(xamp.xkrum.nc)={vdd} v(xamp.xkrum.kr)={vdd-0.3}
+.control
+op
+let vsup = v(vdd)
+set vs = $&vsup
+
+* hg_core
+alter vlg dc = 0
+alter vlgn dc = $vs
+alter ileak dc = 1n
+op
+let op_out = v(out)
+wrdata loop_hg_core_op.txt op_out
+alter vcore acmag = 1
+ac dec 20 100 10g
+let tv = -v(in)/v(inc)
+wrdata loop_hg_core_tv.txt tv
+alter vcore acmag = 0
+alter icore acmag = 1
+ac dec 20 100 10g
+let ti = -i(vcore)/(1 + i(vcore))
+wrdata loop_hg_core_ti.txt ti
+alter icore acmag = 0
+
+* lg_core
+alter vlg dc = $vs
+alter vlgn dc = 0
+alter ileak dc = 1n
+op
+let op_out = v(out)
+wrdata loop_lg_core_op.txt op_out
+alter vcore acmag = 1
+ac dec 20 100 10g
+let tv = -v(in)/v(inc)
+wrdata loop_lg_core_tv.txt tv
+alter vcore acmag = 0
+alter icore acmag = 1
+ac dec 20 100 10g
+let ti = -i(vcore)/(1 + i(vcore))
+wrdata loop_lg_core_ti.txt ti
+alter icore acmag = 0
+
+* hg_krum0
+alter vlg dc = 0
+alter vlgn dc = $vs
+alter ileak dc = 0
+op
+let op_out = v(out)
+wrdata loop_hg_krum0_op.txt op_out
+alter vkrum acmag = 1
+ac dec 20 100 10g
+let tv = -v(out)/v(sense)
+wrdata loop_hg_krum0_tv.txt tv
+alter vkrum acmag = 0
+alter ikrum acmag = 1
+ac dec 20 100 10g
+let ti = -i(vkrum)/(1 + i(vkrum))
+wrdata loop_hg_krum0_ti.txt ti
+alter ikrum acmag = 0
+
+* hg_krum10
+alter vlg dc = 0
+alter vlgn dc = $vs
+alter ileak dc = 10n
+op
+let op_out = v(out)
+wrdata loop_hg_krum10_op.txt op_out
+alter vkrum acmag = 1
+ac dec 20 100 10g
+let tv = -v(out)/v(sense)
+wrdata loop_hg_krum10_tv.txt tv
+alter vkrum acmag = 0
+alter ikrum acmag = 1
+ac dec 20 100 10g
+let ti = -i(vkrum)/(1 + i(vkrum))
+wrdata loop_hg_krum10_ti.txt ti
+alter ikrum acmag = 0
+
+* lg_krum0
+alter vlg dc = $vs
+alter vlgn dc = 0
+alter ileak dc = 0
+op
+let op_out = v(out)
+wrdata loop_lg_krum0_op.txt op_out
+alter vkrum acmag = 1
+ac dec 20 100 10g
+let tv = -v(out)/v(sense)
+wrdata loop_lg_krum0_tv.txt tv
+alter vkrum acmag = 0
+alter ikrum acmag = 1
+ac dec 20 100 10g
+let ti = -i(vkrum)/(1 + i(vkrum))
+wrdata loop_lg_krum0_ti.txt ti
+alter ikrum acmag = 0
+
+* lg_krum10
+alter vlg dc = $vs
+alter vlgn dc = 0
+alter ileak dc = 10n
+op
+let op_out = v(out)
+wrdata loop_lg_krum10_op.txt op_out
+alter vkrum acmag = 1
+ac dec 20 100 10g
+let tv = -v(out)/v(sense)
+wrdata loop_lg_krum10_tv.txt tv
+alter vkrum acmag = 0
+alter ikrum acmag = 1
+ac dec 20 100 10g
+let ti = -i(vkrum)/(1 + i(vkrum))
+wrdata loop_lg_krum10_ti.txt ti
+alter ikrum acmag = 0
+.endc
+.end

@@ -1,0 +1,120 @@
+============
+Design notes
+============
+
+Each note records a design failure met while building the circuit, with its
+cause and the fix. Figures are from the schematic at tt unless a note says
+otherwise.
+
+1. vref window at nanoampere currents
+=====================================
+
+The plan put vref near 0.4 V with long-channel pair devices of W/L near 1.
+In this kit the sg13_lv NMOS has a low threshold at nanoampere currents. A
+0.4 x 0.4 um device needs only 0.125 V of VGS at 2.5 nA (0.277 V at
+slow_cold, 0.044 V at fast_hot), and long devices need even less. With
+vref = VGS + 0.12 V the output baseline would sit near 0.2 V at fast_hot,
+below the cascode's floor.
+
+The pair devices were made small (0.4 x 0.4 um) and the tail voltage raised
+to about 0.2 V, which gives a baseline near 0.33 V at tt. The input device
+keeps a short channel so that its VGS (0.34 V at 6 uA) stays above the tail
+voltage by the drain margin that the input-side pair device needs. The cost
+is matching, so the baseline sigma stretch row is missed.
+
+2. Out-gate low-pass loaded the core
+====================================
+
+The plan's 50 ns low-pass before the out-side pair gates was built as a
+250 kohm rhigh resistor and 200 fF of cap_cmim. The resistor loads the
+high-impedance core output, whose open-loop resistance is near 1 Mohm, so the
+loop gain collapses during the rise. The peak came 70 ns after the hit and the
+charge gain fell to 20.9 mV/ke in high gain, against 23.9 mV/ke without the
+filter.
+
+The filter was removed. Without it the pair sees out directly, and the
+linearity bench gives 1.1 % in high gain and 0.25 % in low gain at tt, so the
+deficit is nearly the same at every charge, which is what the filter was
+meant to ensure.
+
+3. Learning pair rang with the Krummenacher loop
+================================================
+
+A learning pair ten times the unit size, driving only the hold node for
+2.5 us after pre-charge, was tried to learn the leakage within the wake time.
+Its integrator time constant (about 0.3 us) sat too close to the
+Krummenacher return (160 ns), so the output rang by 0.3 V during learning and
+the baseline 5 us after a normal wake was 14 mV off. At four units the
+ringing was smaller but the first enable was no faster. The pair was removed,
+and first enable within 5 us stays open.
+
+4. Charge moved onto the held node
+==================================
+
+The first hold switch isolated the hold node while the sense node (pair
+drains and M6) floated to a rail. Closing the switch shared that charge and
+moved the hold node by 15 mV. The pair devices also leaked from the sense
+node while gated (about 50 pA each at tt, near 0.7 nA at fast_hot), because
+out and the tail sources rest at 0 V.
+
+Three changes fixed it. The tails and M6 units are switched off while held.
+A keeper ties the sense node to an M4 replica at 10 nA while held, so closing
+the hold switch shares almost no charge. M4 stays connected to the input
+while gated, because switching its drain moved its channel charge onto the
+gate. The upper clamp, which lifted the node towards the M4 replica at
+IK/2 + 10 nA, fired at pre-charge before vbk had recovered and raised the
+node by 16 mV, so it was removed.
+
+5. Reset charge at the end of pre-charge
+========================================
+
+The first reset switch (0.3 x 2 um) released about 2.5 fC of channel charge
+onto the input when pre-charge ended, which pushed out up by about 0.4 V. The
+Krummenacher pair then discharged it for a microsecond, and the hold node
+learned the wrong current meanwhile. The reset is now 0.3 x 0.13 um with a
+half-size dummy on the input side driven by hold_n, and the output no longer
+moves at release.
+
+The same effect from the 1 x 0.5 um tail switches lifted the tail node to
+0.6 V at release, so the pair stayed off for 0.5 us while M4 drove out to its
+low rail. Every switch that toggles at wake is now of minimum size.
+
+6. Bias mirror ratios
+=====================
+
+The first bias generator used plain mirrors with 5 um reference fingers. The
+0.5 uA legs carried 0.8 uA because the lv NMOS current rises by about 1 % for
+every 10 mV of Vds at these currents, and the 25 nA and 50 nA legs of 0.5 and
+1 um width carried 60 % of their share because the current per width depends
+on the finger width. Every NMOS leg is now cascoded from a stacked reference
+diode, and every mirror uses 1 um fingers (2 um in the 5 um-long tail and M6
+replicas, as in the units they copy).
+
+The cascode gates vcn and vcp had no capacitance of their own, so the gate of
+the 16 um NMOS cascode followed the core's drain node during the rise. The
+rise time went from 4.2 to 6.4 ns until 0.2 pF of cap_cmim was placed on each.
+
+A first-cut generator with buffered, held filters on every line met its own
+targets at the three corners, but it needed 12.8 pF of cap_cmim (about
+8500 um2, more than the pixel) and 40 us to settle after the first power-up.
+The generator in bias_gate replaced it. Its nanoampere lines hold themselves
+on their own replica gates while gated, because every current path of the
+replica is cut, so they need neither buffers nor large capacitors.
+
+7. Open-loop gain of the core
+=============================
+
+The charge gain in high gain is about 12 % below Q/Cf at tt. About 5 % comes
+from the core's open-loop gain (near 270), which the short input device's
+output conductance (15 uS at 6 uA) limits, and the rest is the ballistic
+deficit of the 200 ns Krummenacher return. A longer input device (14 x 0.3 um)
+raised the gain to 180 at the peak but added input capacitance and lowered
+VGS1 by 50 mV, so the peak per electron fell. A 2 um cascode raised the peak by
+1.8 %, and the tail units were set to 3.5 nA, which lengthens the return.
+
+8. Repeated time points in wrdata
+================================
+
+ngspice's wrdata writes ten significant digits, so time steps of femtoseconds
+at the enable edge print the same time twice. The wrdata reader rejected
+them as non-increasing. It now refuses only a time that falls.

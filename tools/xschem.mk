@@ -1,0 +1,41 @@
+# ==============================================================================
+# xschem.mk    xschem netlists of the leaf cells
+# ==============================================================================
+
+XSCHEM_TOOLS := tools/
+
+PDK_ROOT    ?= /opt/pdk
+PYTHON      ?= python3
+XSCHEM      ?= xschem
+XSCHEM_RC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+XSCHEM_HOME := build/xschem_home
+
+# xschem segfaults without HOME and writes recent_files into it, so it gets a
+# private one. PDK is forced because the kit xschemrc builds its library path
+# and sources its menus from $PDK, and the shell may name another kit there.
+XSCHEM_ENV = HOME=$(abspath $(XSCHEM_HOME)) PDK_ROOT=$(PDK_ROOT) PDK=ihp-sg13g2
+
+# xschem keeps only the last --tcl option, so all settings share one string.
+XSCHEM_SIM_TCL = set top_is_subckt 1; set undo_type memory
+XSCHEM_LVS_TCL = set lvs_netlist 1; set lvs_ignore 1; set undo_type memory
+
+# ------------------------------------------------------------------------------
+# Simulation netlist
+# ------------------------------------------------------------------------------
+
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p $(XSCHEM_HOME)/.xschem $(@D)
+	$(XSCHEM_ENV) $(XSCHEM) -n -s -q -x --rcfile $(XSCHEM_RC) \
+	  --tcl '$(XSCHEM_SIM_TCL)' -o $(@D) -N $(@F) $< || { rm -f $@; exit 1; }
+
+# ------------------------------------------------------------------------------
+# LVS netlist
+# ------------------------------------------------------------------------------
+
+# xschem 3.4.7 has no expr_eng(), so the resistor values written by the kit
+# lvs_format stay as text and are evaluated afterwards.
+build/lvs/%.spice: xschem/%.sch
+	@mkdir -p $(XSCHEM_HOME)/.xschem $(@D)
+	$(XSCHEM_ENV) $(XSCHEM) -n -s -q -x --rcfile $(XSCHEM_RC) \
+	  --tcl '$(XSCHEM_LVS_TCL)' -o $(@D) -N $(@F) $< || { rm -f $@; exit 1; }
+	$(PYTHON) $(XSCHEM_TOOLS)spice_to_xschem.py --eval-lvs $@ || { rm -f $@; exit 1; }

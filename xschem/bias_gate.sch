@@ -1,0 +1,438 @@
+v {xschem version=3.4.7 file_version=1.3}
+G {}
+K {}
+V {}
+S {}
+F {}
+E {}
+T {bias_gate.sch    Gated bias lines and wake sequencer} 0 -80 0 0 0.6 0.6 {}
+T {Enable and controls} 300 0 0 0 0.35 0.35 {}
+T {pre-charge timer, 50 nA into 48 fF up to the inverter threshold} 300 220 0 0 0.35 0.35 {}
+T {hold = NAND(on, done), so it cannot glitch low when en rises} 300 730 0 0 0.35 0.35 {}
+T {prech = NOR(off, done)} 300 1010 0 0 0.35 0.35 {}
+T {Reference, 1 uA, and its mirrors} 300 1310 0 0 0.35 0.35 {}
+T {en opens the reference, so no current
+flows from the bias DAC while gated} 480 1390 0 0 0.25 0.25 {}
+T {stacked diodes, so that every leg runs at the reference's own Vds, all in} 300 1540 0 0 0.35 0.35 {}
+T {1 um fingers because the current per width of lv devices moves with finger width} 300 1560 0 0 0.35 0.35 {}
+T {0.5 uA legs, cascoded because the lv NMOS gains 1 % per 10 mV of Vds here} 300 1770 0 0 0.35 0.35 {}
+T {50 nA leg, cut while gated so that vbk6 holds} 300 1990 0 0 0.35 0.35 {}
+T {PMOS distribution, 50 nA per um of width} 300 2220 0 0 0.35 0.35 {}
+T {vbp and vcp, replicas of M5 and M3 at 1/12} 300 2440 0 0 0.35 0.35 {}
+T {0.17 V across M5 from 0.5 uA in 340 kohm} 300 2660 0 0 0.35 0.35 {}
+T {decoupling, so the cascode gates stay
+quiet at the core's rise time} 770 2920 0 0 0.25 0.25 {}
+T {filter, held on its capacitor while gated; M3 and M2 cut the core then, so} 300 3080 0 0 0.35 0.35 {}
+T {vbp needs no off rail and starts at its held value at wake} 300 3100 0 0 0.35 0.35 {}
+T {vcn, M2 replica at 1/12 over 0.13 V} 300 3520 0 0 0.35 0.35 {}
+T {vbk, ten tail units at 50 nA with their drain at Vx} 300 3940 0 0 0.35 0.35 {}
+T {twenty pair units at the pair's current density hold the replica drain at Vx} 300 3960 0 0 0.35 0.35 {}
+T {the line is held while gated behind two switches in series, so that the} 300 4180 0 0 0.35 0.35 {}
+T {generator's restart and the off-leakage of one switch do not reach it} 300 4200 0 0 0.35 0.35 {}
+T {vbk6, twenty M6 units at 50 nA, line held while gated} 300 4420 0 0 0.35 0.35 {}
+T {vref, ten pair units at 25 nA over a
+self-cascode Vx} 490 4910 0 0 0.25 0.25 {}
+T {twelve pair-size units in series under the replica give Vx near 0.16 V, a} 300 5060 0 0 0.35 0.35 {}
+T {stack of short devices because one long device has too low a threshold} 300 5080 0 0 0.35 0.35 {}
+T {sampled at the end of pre-charge and held on 0.15 pF while gated} 300 5680 0 0 0.35 0.35 {}
+C {devices/iopin.sym} 0 0 0 0 {name=p1 lab=vdd}
+C {devices/iopin.sym} 0 40 0 0 {name=p2 lab=vss}
+C {devices/ipin.sym} 0 80 0 0 {name=p3 lab=ibias}
+C {devices/ipin.sym} 0 120 0 0 {name=p4 lab=en}
+C {devices/opin.sym} 0 160 0 0 {name=p5 lab=vbp}
+C {devices/opin.sym} 0 200 0 0 {name=p6 lab=vcp}
+C {devices/opin.sym} 0 240 0 0 {name=p7 lab=vcn}
+C {devices/opin.sym} 0 280 0 0 {name=p8 lab=vbk}
+C {devices/opin.sym} 0 320 0 0 {name=p9 lab=vbk6}
+C {devices/opin.sym} 0 360 0 0 {name=p10 lab=vref}
+C {devices/opin.sym} 0 400 0 0 {name=p11 lab=off}
+C {devices/opin.sym} 0 440 0 0 {name=p12 lab=on}
+C {devices/opin.sym} 0 480 0 0 {name=p13 lab=hold}
+C {devices/opin.sym} 0 520 0 0 {name=p14 lab=hold_n}
+C {devices/opin.sym} 0 560 0 0 {name=p15 lab=prech}
+C {devices/opin.sym} 0 600 0 0 {name=p16 lab=prech_n}
+C {sg13g2_pr/sg13_lv_pmos.sym} 360 90 0 0 {name=Moffp w=0.3u l=0.13u model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 380 120 3 0 {name=l1 lab=off}
+C {devices/lab_pin.sym} 340 90 0 0 {name=l2 lab=en}
+C {devices/lab_pin.sym} 380 60 1 0 {name=l3 lab=vdd}
+C {devices/lab_pin.sym} 380 90 0 1 {name=l4 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 90 0 0 {name=Moffn w=0.15u l=0.13u model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 580 60 1 0 {name=l5 lab=off}
+C {devices/lab_pin.sym} 540 90 0 0 {name=l6 lab=en}
+C {devices/lab_pin.sym} 580 120 3 0 {name=l7 lab=vss}
+C {devices/lab_pin.sym} 580 90 0 1 {name=l8 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 770 90 0 0 {name=Monp w=0.6u l=0.13u model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 790 120 3 0 {name=l9 lab=on}
+C {devices/lab_pin.sym} 750 90 0 0 {name=l10 lab=off}
+C {devices/lab_pin.sym} 790 60 1 0 {name=l11 lab=vdd}
+C {devices/lab_pin.sym} 790 90 0 1 {name=l12 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 980 90 0 0 {name=Monn w=0.3u l=0.13u model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1000 60 1 0 {name=l13 lab=on}
+C {devices/lab_pin.sym} 960 90 0 0 {name=l14 lab=off}
+C {devices/lab_pin.sym} 1000 120 3 0 {name=l15 lab=vss}
+C {devices/lab_pin.sym} 1000 90 0 1 {name=l16 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 360 330 0 0 {name=Mtsrc w=1u l=2u model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 380 360 3 0 {name=l17 lab=tramp}
+C {devices/lab_pin.sym} 340 330 0 0 {name=l18 lab=pg}
+C {devices/lab_pin.sym} 380 300 1 0 {name=l19 lab=qs}
+C {devices/lab_pin.sym} 380 330 0 1 {name=l20 lab=vdd}
+C {sg13g2_pr/cap_cmim.sym} 900 330 0 0 {name=Ct w=5.6u l=5.6u model=cap_cmim spiceprefix=X}
+C {devices/lab_pin.sym} 900 300 1 0 {name=l21 lab=tramp}
+C {devices/lab_pin.sym} 900 360 3 0 {name=l22 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1090 330 0 0 {name=Mtrst w=0.3u l=0.13u model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1110 300 1 0 {name=l23 lab=tramp}
+C {devices/lab_pin.sym} 1070 330 0 0 {name=l24 lab=off}
+C {devices/lab_pin.sym} 1110 360 3 0 {name=l25 lab=vss}
+C {devices/lab_pin.sym} 1110 330 0 1 {name=l26 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1320 330 0 0 {name=Mdnp w=0.3u l=0.13u model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1340 360 3 0 {name=l27 lab=done_n}
+C {devices/lab_pin.sym} 1300 330 0 0 {name=l28 lab=tramp}
+C {devices/lab_pin.sym} 1340 300 1 0 {name=l29 lab=vdd}
+C {devices/lab_pin.sym} 1340 330 0 1 {name=l30 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 390 590 0 0 {name=Mdnn w=0.15u l=0.13u model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 410 560 1 0 {name=l31 lab=done_n}
+C {devices/lab_pin.sym} 370 590 0 0 {name=l32 lab=tramp}
+C {devices/lab_pin.sym} 410 620 3 0 {name=l33 lab=vss}
+C {devices/lab_pin.sym} 410 590 0 1 {name=l34 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 630 590 0 0 {name=Mdp w=0.3u l=0.13u model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 650 620 3 0 {name=l35 lab=done}
+C {devices/lab_pin.sym} 610 590 0 0 {name=l36 lab=done_n}
+C {devices/lab_pin.sym} 650 560 1 0 {name=l37 lab=vdd}
+C {devices/lab_pin.sym} 650 590 0 1 {name=l38 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 870 590 0 0 {name=Mdn w=0.15u l=0.13u model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 890 560 1 0 {name=l39 lab=done}
+C {devices/lab_pin.sym} 850 590 0 0 {name=l40 lab=done_n}
+C {devices/lab_pin.sym} 890 620 3 0 {name=l41 lab=vss}
+C {devices/lab_pin.sym} 890 590 0 1 {name=l42 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 360 850 0 0 {name=Mh1p w=0.3u l=0.13u model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 380 880 3 0 {name=l43 lab=hold}
+C {devices/lab_pin.sym} 340 850 0 0 {name=l44 lab=on}
+C {devices/lab_pin.sym} 380 820 1 0 {name=l45 lab=vdd}
+C {devices/lab_pin.sym} 380 850 0 1 {name=l46 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 580 850 0 0 {name=Mh2p w=0.3u l=0.13u model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 600 880 3 0 {name=l47 lab=hold}
+C {devices/lab_pin.sym} 560 850 0 0 {name=l48 lab=done}
+C {devices/lab_pin.sym} 600 820 1 0 {name=l49 lab=vdd}
+C {devices/lab_pin.sym} 600 850 0 1 {name=l50 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 850 0 0 {name=Mh1n w=0.3u l=0.13u model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 800 820 1 0 {name=l51 lab=hold}
+C {devices/lab_pin.sym} 760 850 0 0 {name=l52 lab=on}
+C {devices/lab_pin.sym} 800 880 3 0 {name=l53 lab=h1}
+C {devices/lab_pin.sym} 800 850 0 1 {name=l54 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 850 0 0 {name=Mh2n w=0.3u l=0.13u model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1020 820 1 0 {name=l55 lab=h1}
+C {devices/lab_pin.sym} 980 850 0 0 {name=l56 lab=done}
+C {devices/lab_pin.sym} 1020 880 3 0 {name=l57 lab=vss}
+C {devices/lab_pin.sym} 1020 850 0 1 {name=l58 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1220 850 0 0 {name=Mhnp w=0.3u l=0.13u model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1240 880 3 0 {name=l59 lab=hold_n}
+C {devices/lab_pin.sym} 1200 850 0 0 {name=l60 lab=hold}
+C {devices/lab_pin.sym} 1240 820 1 0 {name=l61 lab=vdd}
+C {devices/lab_pin.sym} 1240 850 0 1 {name=l62 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 850 0 0 {name=Mhnn w=0.15u l=0.13u model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1460 820 1 0 {name=l63 lab=hold_n}
+C {devices/lab_pin.sym} 1420 850 0 0 {name=l64 lab=hold}
+C {devices/lab_pin.sym} 1460 880 3 0 {name=l65 lab=vss}
+C {devices/lab_pin.sym} 1460 850 0 1 {name=l66 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 370 1140 0 0 {name=Mp1p w=0.6u l=0.13u model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 390 1170 3 0 {name=l67 lab=p1}
+C {devices/lab_pin.sym} 350 1140 0 0 {name=l68 lab=off}
+C {devices/lab_pin.sym} 390 1110 1 0 {name=l69 lab=vdd}
+C {devices/lab_pin.sym} 390 1140 0 1 {name=l70 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 590 1140 0 0 {name=Mp2p w=0.6u l=0.13u model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 610 1170 3 0 {name=l71 lab=prech}
+C {devices/lab_pin.sym} 570 1140 0 0 {name=l72 lab=done}
+C {devices/lab_pin.sym} 610 1110 1 0 {name=l73 lab=p1}
+C {devices/lab_pin.sym} 610 1140 0 1 {name=l74 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1140 0 0 {name=Mp1n w=0.15u l=0.13u model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 820 1110 1 0 {name=l75 lab=prech}
+C {devices/lab_pin.sym} 780 1140 0 0 {name=l76 lab=off}
+C {devices/lab_pin.sym} 820 1170 3 0 {name=l77 lab=vss}
+C {devices/lab_pin.sym} 820 1140 0 1 {name=l78 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1020 1140 0 0 {name=Mp2n w=0.15u l=0.13u model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1040 1110 1 0 {name=l79 lab=prech}
+C {devices/lab_pin.sym} 1000 1140 0 0 {name=l80 lab=done}
+C {devices/lab_pin.sym} 1040 1170 3 0 {name=l81 lab=vss}
+C {devices/lab_pin.sym} 1040 1140 0 1 {name=l82 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1250 1140 0 0 {name=Mpnp w=0.3u l=0.13u model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1270 1170 3 0 {name=l83 lab=prech_n}
+C {devices/lab_pin.sym} 1230 1140 0 0 {name=l84 lab=prech}
+C {devices/lab_pin.sym} 1270 1110 1 0 {name=l85 lab=vdd}
+C {devices/lab_pin.sym} 1270 1140 0 1 {name=l86 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1480 1140 0 0 {name=Mpnn w=0.15u l=0.13u model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1500 1110 1 0 {name=l87 lab=prech_n}
+C {devices/lab_pin.sym} 1460 1140 0 0 {name=l88 lab=prech}
+C {devices/lab_pin.sym} 1500 1170 3 0 {name=l89 lab=vss}
+C {devices/lab_pin.sym} 1500 1140 0 1 {name=l90 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 1420 0 0 {name=Mrsw w=1u l=0.13u model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 380 1390 1 0 {name=l91 lab=ibias}
+C {devices/lab_pin.sym} 340 1420 0 0 {name=l92 lab=on}
+C {devices/lab_pin.sym} 380 1450 3 0 {name=l93 lab=rt}
+C {devices/lab_pin.sym} 380 1420 0 1 {name=l94 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 1640 0 0 {name=Mrc w=20u l=4u ng=20 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 380 1610 1 0 {name=l95 lab=rt}
+C {devices/lab_pin.sym} 340 1640 0 0 {name=l96 lab=rt}
+C {devices/lab_pin.sym} 380 1670 3 0 {name=l97 lab=rd}
+C {devices/lab_pin.sym} 380 1640 0 1 {name=l98 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 1640 0 0 {name=Mref w=20u l=2u ng=20 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 580 1610 1 0 {name=l99 lab=rd}
+C {devices/lab_pin.sym} 540 1640 0 0 {name=l100 lab=rd}
+C {devices/lab_pin.sym} 580 1670 3 0 {name=l101 lab=vss}
+C {devices/lab_pin.sym} 580 1640 0 1 {name=l102 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 1860 0 0 {name=Mlp w=10u l=2u ng=10 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 380 1830 1 0 {name=l103 lab=lp}
+C {devices/lab_pin.sym} 340 1860 0 0 {name=l104 lab=rd}
+C {devices/lab_pin.sym} 380 1890 3 0 {name=l105 lab=vss}
+C {devices/lab_pin.sym} 380 1860 0 1 {name=l106 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 1860 0 0 {name=Mlpc w=10u l=4u ng=10 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 580 1830 1 0 {name=l107 lab=bpg}
+C {devices/lab_pin.sym} 540 1860 0 0 {name=l108 lab=rt}
+C {devices/lab_pin.sym} 580 1890 3 0 {name=l109 lab=lp}
+C {devices/lab_pin.sym} 580 1860 0 1 {name=l110 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 760 1860 0 0 {name=Mlc w=10u l=2u ng=10 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 780 1830 1 0 {name=l111 lab=lc}
+C {devices/lab_pin.sym} 740 1860 0 0 {name=l112 lab=rd}
+C {devices/lab_pin.sym} 780 1890 3 0 {name=l113 lab=vss}
+C {devices/lab_pin.sym} 780 1860 0 1 {name=l114 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 1860 0 0 {name=Mlcc w=10u l=4u ng=10 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 980 1830 1 0 {name=l115 lab=vcp}
+C {devices/lab_pin.sym} 940 1860 0 0 {name=l116 lab=rt}
+C {devices/lab_pin.sym} 980 1890 3 0 {name=l117 lab=lc}
+C {devices/lab_pin.sym} 980 1860 0 1 {name=l118 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1160 1860 0 0 {name=Mlq w=10u l=2u ng=10 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1180 1830 1 0 {name=l119 lab=lq}
+C {devices/lab_pin.sym} 1140 1860 0 0 {name=l120 lab=rd}
+C {devices/lab_pin.sym} 1180 1890 3 0 {name=l121 lab=vss}
+C {devices/lab_pin.sym} 1180 1860 0 1 {name=l122 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1360 1860 0 0 {name=Mlqc w=10u l=4u ng=10 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1380 1830 1 0 {name=l123 lab=pg}
+C {devices/lab_pin.sym} 1340 1860 0 0 {name=l124 lab=rt}
+C {devices/lab_pin.sym} 1380 1890 3 0 {name=l125 lab=lq}
+C {devices/lab_pin.sym} 1380 1860 0 1 {name=l126 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 2090 0 0 {name=Ml6 w=0.7u l=2u model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 380 2060 1 0 {name=l127 lab=l6}
+C {devices/lab_pin.sym} 340 2090 0 0 {name=l128 lab=rd}
+C {devices/lab_pin.sym} 380 2120 3 0 {name=l129 lab=vss}
+C {devices/lab_pin.sym} 380 2090 0 1 {name=l130 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 2090 0 0 {name=Ml6c w=0.7u l=4u model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 580 2060 1 0 {name=l131 lab=l6c}
+C {devices/lab_pin.sym} 540 2090 0 0 {name=l132 lab=rt}
+C {devices/lab_pin.sym} 580 2120 3 0 {name=l133 lab=l6}
+C {devices/lab_pin.sym} 580 2090 0 1 {name=l134 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 760 2090 0 0 {name=Ml6s w=0.15u l=0.13u model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 780 2060 1 0 {name=l135 lab=bk6g}
+C {devices/lab_pin.sym} 740 2090 0 0 {name=l136 lab=on}
+C {devices/lab_pin.sym} 780 2120 3 0 {name=l137 lab=l6c}
+C {devices/lab_pin.sym} 780 2090 0 1 {name=l138 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 370 2310 0 0 {name=Mqsw w=1u l=0.13u model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 390 2340 3 0 {name=l139 lab=qs}
+C {devices/lab_pin.sym} 350 2310 0 0 {name=l140 lab=off}
+C {devices/lab_pin.sym} 390 2280 1 0 {name=l141 lab=vdd}
+C {devices/lab_pin.sym} 390 2310 0 1 {name=l142 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 570 2310 0 0 {name=Mqd w=10u l=2u ng=10 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 590 2340 3 0 {name=l143 lab=pg}
+C {devices/lab_pin.sym} 550 2310 0 0 {name=l144 lab=pg}
+C {devices/lab_pin.sym} 590 2280 1 0 {name=l145 lab=qs}
+C {devices/lab_pin.sym} 590 2310 0 1 {name=l146 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 770 2310 0 0 {name=Mqn w=10u l=2u ng=10 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 790 2340 3 0 {name=l147 lab=vcn}
+C {devices/lab_pin.sym} 750 2310 0 0 {name=l148 lab=pg}
+C {devices/lab_pin.sym} 790 2280 1 0 {name=l149 lab=qs}
+C {devices/lab_pin.sym} 790 2310 0 1 {name=l150 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 970 2310 0 0 {name=Mqk w=0.7u l=2u model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 990 2340 3 0 {name=l151 lab=bkg}
+C {devices/lab_pin.sym} 950 2310 0 0 {name=l152 lab=pg}
+C {devices/lab_pin.sym} 990 2280 1 0 {name=l153 lab=qs}
+C {devices/lab_pin.sym} 990 2310 0 1 {name=l154 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1170 2310 0 0 {name=Mqr w=0.5u l=2u model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1190 2340 3 0 {name=l155 lab=vrr}
+C {devices/lab_pin.sym} 1150 2310 0 0 {name=l156 lab=pg}
+C {devices/lab_pin.sym} 1190 2280 1 0 {name=l157 lab=qs}
+C {devices/lab_pin.sym} 1190 2310 0 1 {name=l158 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 370 2530 0 0 {name=Mbpr w=1u l=1u model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 390 2560 3 0 {name=l159 lab=bp1}
+C {devices/lab_pin.sym} 350 2530 0 0 {name=l160 lab=bpg}
+C {devices/lab_pin.sym} 390 2500 1 0 {name=l161 lab=vdd}
+C {devices/lab_pin.sym} 390 2530 0 1 {name=l162 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 580 2530 0 0 {name=Mbpc w=0.67u l=0.3u model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 600 2560 3 0 {name=l163 lab=bpg}
+C {devices/lab_pin.sym} 560 2530 0 0 {name=l164 lab=vcp}
+C {devices/lab_pin.sym} 600 2500 1 0 {name=l165 lab=bp1}
+C {devices/lab_pin.sym} 600 2530 0 1 {name=l166 lab=vdd}
+C {sg13g2_pr/rhigh.sym} 320 2750 0 0 {name=Rcp w=0.5u l=125u model=rhigh body=vss spiceprefix=X}
+C {devices/lab_pin.sym} 320 2720 1 0 {name=l167 lab=vdd}
+C {devices/lab_pin.sym} 320 2780 3 0 {name=l168 lab=cp1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1170 2750 0 0 {name=Mcpd w=0.67u l=0.3u model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1190 2780 3 0 {name=l169 lab=vcp}
+C {devices/lab_pin.sym} 1150 2750 0 0 {name=l170 lab=vcp}
+C {devices/lab_pin.sym} 1190 2720 1 0 {name=l171 lab=cp1}
+C {devices/lab_pin.sym} 1190 2750 0 1 {name=l172 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1370 2750 0 0 {name=Mcpu w=0.3u l=0.13u model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1390 2780 3 0 {name=l173 lab=vcp}
+C {devices/lab_pin.sym} 1350 2750 0 0 {name=l174 lab=on}
+C {devices/lab_pin.sym} 1390 2720 1 0 {name=l175 lab=vdd}
+C {devices/lab_pin.sym} 1390 2750 0 1 {name=l176 lab=vdd}
+C {sg13g2_pr/cap_cmim.sym} 680 2950 0 0 {name=Ccp w=14u l=14u model=cap_cmim spiceprefix=X}
+C {devices/lab_pin.sym} 680 2920 1 0 {name=l177 lab=vcp}
+C {devices/lab_pin.sym} 680 2980 3 0 {name=l178 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 380 3190 0 0 {name=Mfi w=0.3u l=0.13u model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 400 3220 3 0 {name=l179 lab=bpg}
+C {devices/lab_pin.sym} 360 3190 0 0 {name=l180 lab=hold}
+C {devices/lab_pin.sym} 400 3160 1 0 {name=l181 lab=bpf}
+C {devices/lab_pin.sym} 400 3190 0 1 {name=l182 lab=vdd}
+C {sg13g2_pr/rhigh.sym} 540 3190 0 0 {name=Rf w=0.5u l=147u model=rhigh body=vss spiceprefix=X}
+C {devices/lab_pin.sym} 540 3160 1 0 {name=l183 lab=bpf}
+C {devices/lab_pin.sym} 540 3220 3 0 {name=l184 lab=vbp}
+C {sg13g2_pr/cap_cmim.sym} 680 3390 0 0 {name=Cf w=14u l=14u model=cap_cmim spiceprefix=X}
+C {devices/lab_pin.sym} 680 3360 1 0 {name=l185 lab=vbp}
+C {devices/lab_pin.sym} 680 3420 3 0 {name=l186 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 370 3610 0 0 {name=Mcnr w=1.33u l=2u model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 390 3580 1 0 {name=l187 lab=vcn}
+C {devices/lab_pin.sym} 350 3610 0 0 {name=l188 lab=vcn}
+C {devices/lab_pin.sym} 390 3640 3 0 {name=l189 lab=cn1}
+C {devices/lab_pin.sym} 390 3610 0 1 {name=l190 lab=vss}
+C {sg13g2_pr/rhigh.sym} 530 3610 0 0 {name=Rcn w=0.5u l=96u model=rhigh body=vss spiceprefix=X}
+C {devices/lab_pin.sym} 530 3580 1 0 {name=l191 lab=cn1}
+C {devices/lab_pin.sym} 530 3640 3 0 {name=l192 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1380 3610 0 0 {name=Mcnd w=0.3u l=0.13u model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1400 3580 1 0 {name=l193 lab=vcn}
+C {devices/lab_pin.sym} 1360 3610 0 0 {name=l194 lab=off}
+C {devices/lab_pin.sym} 1400 3640 3 0 {name=l195 lab=vss}
+C {devices/lab_pin.sym} 1400 3610 0 1 {name=l196 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 680 3810 0 0 {name=Ccn w=14u l=14u model=cap_cmim spiceprefix=X}
+C {devices/lab_pin.sym} 680 3780 1 0 {name=l197 lab=vcn}
+C {devices/lab_pin.sym} 680 3840 3 0 {name=l198 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 370 4050 0 0 {name=Mkc w=6u l=0.2u ng=2 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 390 4020 1 0 {name=l199 lab=bkg}
+C {devices/lab_pin.sym} 350 4050 0 0 {name=l200 lab=vrr}
+C {devices/lab_pin.sym} 390 4080 3 0 {name=l201 lab=kd}
+C {devices/lab_pin.sym} 390 4050 0 1 {name=l202 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 570 4050 0 0 {name=Mks w=0.5u l=0.13u model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 590 4020 1 0 {name=l203 lab=kd}
+C {devices/lab_pin.sym} 550 4050 0 0 {name=l204 lab=on}
+C {devices/lab_pin.sym} 590 4080 3 0 {name=l205 lab=kt}
+C {devices/lab_pin.sym} 590 4050 0 1 {name=l206 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 4050 0 0 {name=Mkt w=20u l=5u ng=10 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 800 4020 1 0 {name=l207 lab=kt}
+C {devices/lab_pin.sym} 760 4050 0 0 {name=l208 lab=bkg}
+C {devices/lab_pin.sym} 800 4080 3 0 {name=l209 lab=vss}
+C {devices/lab_pin.sym} 800 4050 0 1 {name=l210 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 4290 0 0 {name=Mko1 w=0.15u l=0.13u model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 420 4260 1 0 {name=l211 lab=bkg}
+C {devices/lab_pin.sym} 380 4290 0 0 {name=l212 lab=hold_n}
+C {devices/lab_pin.sym} 420 4320 3 0 {name=l213 lab=ko}
+C {devices/lab_pin.sym} 420 4290 0 1 {name=l214 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 4290 0 0 {name=Mko2 w=0.15u l=0.13u model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 660 4260 1 0 {name=l215 lab=ko}
+C {devices/lab_pin.sym} 620 4290 0 0 {name=l216 lab=hold_n}
+C {devices/lab_pin.sym} 660 4320 3 0 {name=l217 lab=vbk}
+C {devices/lab_pin.sym} 660 4290 0 1 {name=l218 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1160 4290 0 0 {name=Ck w=10u l=10u model=cap_cmim spiceprefix=X}
+C {devices/lab_pin.sym} 1160 4260 1 0 {name=l219 lab=vbk}
+C {devices/lab_pin.sym} 1160 4320 3 0 {name=l220 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 370 4520 0 0 {name=M6sw w=0.5u l=0.13u model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 390 4550 3 0 {name=l221 lab=s6}
+C {devices/lab_pin.sym} 350 4520 0 0 {name=l222 lab=off}
+C {devices/lab_pin.sym} 390 4490 1 0 {name=l223 lab=vdd}
+C {devices/lab_pin.sym} 390 4520 0 1 {name=l224 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 590 4520 0 0 {name=M6d w=40u l=5u ng=20 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 610 4550 3 0 {name=l225 lab=bk6g}
+C {devices/lab_pin.sym} 570 4520 0 0 {name=l226 lab=bk6g}
+C {devices/lab_pin.sym} 610 4490 1 0 {name=l227 lab=s6}
+C {devices/lab_pin.sym} 610 4520 0 1 {name=l228 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 810 4520 0 0 {name=M6o1 w=0.15u l=0.13u model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 830 4550 3 0 {name=l229 lab=bk6g}
+C {devices/lab_pin.sym} 790 4520 0 0 {name=l230 lab=hold}
+C {devices/lab_pin.sym} 830 4490 1 0 {name=l231 lab=b6o}
+C {devices/lab_pin.sym} 830 4520 0 1 {name=l232 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1030 4520 0 0 {name=M6o2 w=0.15u l=0.13u model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1050 4550 3 0 {name=l233 lab=b6o}
+C {devices/lab_pin.sym} 1010 4520 0 0 {name=l234 lab=hold}
+C {devices/lab_pin.sym} 1050 4490 1 0 {name=l235 lab=vbk6}
+C {devices/lab_pin.sym} 1050 4520 0 1 {name=l236 lab=vdd}
+C {sg13g2_pr/cap_cmim.sym} 680 4740 0 0 {name=C6 w=10u l=10u model=cap_cmim spiceprefix=X}
+C {devices/lab_pin.sym} 680 4710 1 0 {name=l237 lab=vbk6}
+C {devices/lab_pin.sym} 680 4770 3 0 {name=l238 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 370 4940 0 0 {name=Mrp w=3u l=0.2u ng=2 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 390 4910 1 0 {name=l239 lab=vrr}
+C {devices/lab_pin.sym} 350 4940 0 0 {name=l240 lab=vrr}
+C {devices/lab_pin.sym} 390 4970 3 0 {name=l241 lab=vx}
+C {devices/lab_pin.sym} 390 4940 0 1 {name=l242 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 370 5160 0 0 {name=Mrx1 w=0.3u l=0.2u model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 390 5130 1 0 {name=l243 lab=vx}
+C {devices/lab_pin.sym} 350 5160 0 0 {name=l244 lab=vrr}
+C {devices/lab_pin.sym} 390 5190 3 0 {name=l245 lab=x1}
+C {devices/lab_pin.sym} 390 5160 0 1 {name=l246 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 580 5160 0 0 {name=Mrx2 w=0.3u l=0.2u model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 600 5130 1 0 {name=l247 lab=x1}
+C {devices/lab_pin.sym} 560 5160 0 0 {name=l248 lab=vrr}
+C {devices/lab_pin.sym} 600 5190 3 0 {name=l249 lab=x2}
+C {devices/lab_pin.sym} 600 5160 0 1 {name=l250 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 790 5160 0 0 {name=Mrx3 w=0.3u l=0.2u model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 810 5130 1 0 {name=l251 lab=x2}
+C {devices/lab_pin.sym} 770 5160 0 0 {name=l252 lab=vrr}
+C {devices/lab_pin.sym} 810 5190 3 0 {name=l253 lab=x3}
+C {devices/lab_pin.sym} 810 5160 0 1 {name=l254 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 5160 0 0 {name=Mrx4 w=0.3u l=0.2u model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1020 5130 1 0 {name=l255 lab=x3}
+C {devices/lab_pin.sym} 980 5160 0 0 {name=l256 lab=vrr}
+C {devices/lab_pin.sym} 1020 5190 3 0 {name=l257 lab=x4}
+C {devices/lab_pin.sym} 1020 5160 0 1 {name=l258 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1210 5160 0 0 {name=Mrx5 w=0.3u l=0.2u model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1230 5130 1 0 {name=l259 lab=x4}
+C {devices/lab_pin.sym} 1190 5160 0 0 {name=l260 lab=vrr}
+C {devices/lab_pin.sym} 1230 5190 3 0 {name=l261 lab=x5}
+C {devices/lab_pin.sym} 1230 5160 0 1 {name=l262 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1420 5160 0 0 {name=Mrx6 w=0.3u l=0.2u model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1440 5130 1 0 {name=l263 lab=x5}
+C {devices/lab_pin.sym} 1400 5160 0 0 {name=l264 lab=vrr}
+C {devices/lab_pin.sym} 1440 5190 3 0 {name=l265 lab=x6}
+C {devices/lab_pin.sym} 1440 5160 0 1 {name=l266 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 370 5350 0 0 {name=Mrx7 w=0.3u l=0.2u model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 390 5320 1 0 {name=l267 lab=x6}
+C {devices/lab_pin.sym} 350 5350 0 0 {name=l268 lab=vrr}
+C {devices/lab_pin.sym} 390 5380 3 0 {name=l269 lab=x7}
+C {devices/lab_pin.sym} 390 5350 0 1 {name=l270 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 580 5350 0 0 {name=Mrx8 w=0.3u l=0.2u model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 600 5320 1 0 {name=l271 lab=x7}
+C {devices/lab_pin.sym} 560 5350 0 0 {name=l272 lab=vrr}
+C {devices/lab_pin.sym} 600 5380 3 0 {name=l273 lab=x8}
+C {devices/lab_pin.sym} 600 5350 0 1 {name=l274 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 790 5350 0 0 {name=Mrx9 w=0.3u l=0.2u model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 810 5320 1 0 {name=l275 lab=x8}
+C {devices/lab_pin.sym} 770 5350 0 0 {name=l276 lab=vrr}
+C {devices/lab_pin.sym} 810 5380 3 0 {name=l277 lab=x9}
+C {devices/lab_pin.sym} 810 5350 0 1 {name=l278 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 5350 0 0 {name=Mrx10 w=0.3u l=0.2u model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1020 5320 1 0 {name=l279 lab=x9}
+C {devices/lab_pin.sym} 980 5350 0 0 {name=l280 lab=vrr}
+C {devices/lab_pin.sym} 1020 5380 3 0 {name=l281 lab=x10}
+C {devices/lab_pin.sym} 1020 5350 0 1 {name=l282 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1210 5350 0 0 {name=Mrx11 w=0.3u l=0.2u model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1230 5320 1 0 {name=l283 lab=x10}
+C {devices/lab_pin.sym} 1190 5350 0 0 {name=l284 lab=vrr}
+C {devices/lab_pin.sym} 1230 5380 3 0 {name=l285 lab=x11}
+C {devices/lab_pin.sym} 1230 5350 0 1 {name=l286 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1420 5350 0 0 {name=Mrx12 w=0.3u l=0.2u model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1440 5320 1 0 {name=l287 lab=x11}
+C {devices/lab_pin.sym} 1400 5350 0 0 {name=l288 lab=vrr}
+C {devices/lab_pin.sym} 1440 5380 3 0 {name=l289 lab=rxs}
+C {devices/lab_pin.sym} 1440 5350 0 1 {name=l290 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 5550 0 0 {name=Mrxs w=0.3u l=0.13u model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 380 5520 1 0 {name=l291 lab=rxs}
+C {devices/lab_pin.sym} 340 5550 0 0 {name=l292 lab=on}
+C {devices/lab_pin.sym} 380 5580 3 0 {name=l293 lab=vss}
+C {devices/lab_pin.sym} 380 5550 0 1 {name=l294 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 5780 0 0 {name=Mrs1 w=0.15u l=0.13u model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 420 5750 1 0 {name=l295 lab=vrr}
+C {devices/lab_pin.sym} 380 5780 0 0 {name=l296 lab=hold_n}
+C {devices/lab_pin.sym} 420 5810 3 0 {name=l297 lab=ro}
+C {devices/lab_pin.sym} 420 5780 0 1 {name=l298 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 5780 0 0 {name=Mrs2 w=0.15u l=0.13u model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 660 5750 1 0 {name=l299 lab=ro}
+C {devices/lab_pin.sym} 620 5780 0 0 {name=l300 lab=hold_n}
+C {devices/lab_pin.sym} 660 5810 3 0 {name=l301 lab=vref}
+C {devices/lab_pin.sym} 660 5780 0 1 {name=l302 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1160 5780 0 0 {name=Cr w=10u l=10u model=cap_cmim spiceprefix=X}
+C {devices/lab_pin.sym} 1160 5750 1 0 {name=l303 lab=vref}
+C {devices/lab_pin.sym} 1160 5810 3 0 {name=l304 lab=vss}

@@ -1,0 +1,223 @@
+v {xschem version=3.4.7 file_version=1.3}
+G {}
+K {}
+V {}
+S {}
+F {}
+E {}
+T {krum_fb.sch    Krummenacher feedback with held leakage compensation} 0 -80 0 0 0.6 0.6 {}
+T {Unit 1, always on} 300 0 0 0 0.35 0.35 {}
+T {pair, small short devices whose VGS at 2.5 nA lifts vref above the cascode floor at fast_hot} 300 20 0 0 0.35 0.35 {}
+T {series switches keep the pair off while held, minimum size so their gate} 300 220 0 0 0.35 0.35 {}
+T {charge does not lift the tail node at
+release} 520 270 0 0 0.25 0.25 {}
+T {5 nA tail, 10 um2 for matching} 490 450 0 0 0.25 0.25 {}
+T {M6, IK/2 into the hold node} 300 610 0 0 0.35 0.35 {}
+T {Units 2 and 3, low gain only} 300 830 0 0 0.35 0.35 {}
+T {Compensation device and hold node} 300 1440 0 0 0.35 0.35 {}
+T {M4 in strong inversion for low gm, so a
+full-scale hit moves its current little} 510 1500 0 0 0.25 0.25 {}
+T {PMOS hold switch, so the held node leaks only towards vdd} 300 1650 0 0 0.35 0.35 {}
+T {Pre-charge clamps on the hold node} 300 1890 0 0 0.35 0.35 {}
+T {lower clamp: M4 replica against 0.8 IK/2, pulls the node down only} 300 1910 0 0 0.35 0.35 {}
+T {Sense-node keeper} 300 2350 0 0 0.35 0.35 {}
+T {While held, hs sits on an M4 replica at 10 nA, so closing the hold switch} 300 2370 0 0 0.35 0.35 {}
+T {shares almost no charge with the held node.} 300 2390 0 0 0.35 0.35 {}
+T {keeper sink on only in pre-charge, when the sense node must be set} 300 2600 0 0 0.35 0.35 {}
+T {wire-load estimates} 300 2810 0 0 0.35 0.35 {}
+C {devices/iopin.sym} 0 0 0 0 {name=p1 lab=vdd}
+C {devices/iopin.sym} 0 40 0 0 {name=p2 lab=vss}
+C {devices/iopin.sym} 0 80 0 0 {name=p3 lab=in}
+C {devices/ipin.sym} 0 120 0 0 {name=p4 lab=sense}
+C {devices/ipin.sym} 0 160 0 0 {name=p5 lab=vref}
+C {devices/ipin.sym} 0 200 0 0 {name=p6 lab=vbk}
+C {devices/ipin.sym} 0 240 0 0 {name=p7 lab=vbk6}
+C {devices/ipin.sym} 0 280 0 0 {name=p8 lab=lg}
+C {devices/ipin.sym} 0 320 0 0 {name=p9 lab=lg_n}
+C {devices/ipin.sym} 0 360 0 0 {name=p10 lab=hold}
+C {devices/ipin.sym} 0 400 0 0 {name=p11 lab=hold_n}
+C {devices/ipin.sym} 0 440 0 0 {name=p12 lab=prech}
+C {sg13g2_pr/sg13_lv_nmos.sym} 380 100 0 0 {name=Ma1 w=0.3u l=0.2u model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 400 70 1 0 {name=l1 lab=in}
+C {devices/lab_pin.sym} 360 100 0 0 {name=l2 lab=vref}
+C {devices/lab_pin.sym} 400 130 3 0 {name=l3 lab=t1}
+C {devices/lab_pin.sym} 400 100 0 1 {name=l4 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 610 100 0 0 {name=Mb1 w=0.3u l=0.2u model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 630 70 1 0 {name=l5 lab=hs}
+C {devices/lab_pin.sym} 590 100 0 0 {name=l6 lab=sense}
+C {devices/lab_pin.sym} 630 130 3 0 {name=l7 lab=t1}
+C {devices/lab_pin.sym} 630 100 0 1 {name=l8 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 300 0 0 {name=Mt1 w=0.15u l=0.13u model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 420 270 1 0 {name=l9 lab=t1}
+C {devices/lab_pin.sym} 380 300 0 0 {name=l10 lab=hold_n}
+C {devices/lab_pin.sym} 420 330 3 0 {name=l11 lab=k1}
+C {devices/lab_pin.sym} 420 300 0 1 {name=l12 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 370 480 0 0 {name=Mk1 w=2u l=5u model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 390 450 1 0 {name=l13 lab=k1}
+C {devices/lab_pin.sym} 350 480 0 0 {name=l14 lab=vbk}
+C {devices/lab_pin.sym} 390 510 3 0 {name=l15 lab=vss}
+C {devices/lab_pin.sym} 390 480 0 1 {name=l16 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 380 700 0 0 {name=M61 w=2u l=5u model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 400 730 3 0 {name=l17 lab=hs}
+C {devices/lab_pin.sym} 360 700 0 0 {name=l18 lab=vbk6}
+C {devices/lab_pin.sym} 400 670 1 0 {name=l19 lab=s61}
+C {devices/lab_pin.sym} 400 700 0 1 {name=l20 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 700 0 0 {name=Me61 w=0.15u l=0.13u model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 620 730 3 0 {name=l21 lab=s61}
+C {devices/lab_pin.sym} 580 700 0 0 {name=l22 lab=hold}
+C {devices/lab_pin.sym} 620 670 1 0 {name=l23 lab=vdd}
+C {devices/lab_pin.sym} 620 700 0 1 {name=l24 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 380 910 0 0 {name=Ma2 w=0.3u l=0.2u model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 400 880 1 0 {name=l25 lab=in}
+C {devices/lab_pin.sym} 360 910 0 0 {name=l26 lab=vref}
+C {devices/lab_pin.sym} 400 940 3 0 {name=l27 lab=t2}
+C {devices/lab_pin.sym} 400 910 0 1 {name=l28 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 610 910 0 0 {name=Mb2 w=0.3u l=0.2u model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 630 880 1 0 {name=l29 lab=hs}
+C {devices/lab_pin.sym} 590 910 0 0 {name=l30 lab=sense}
+C {devices/lab_pin.sym} 630 940 3 0 {name=l31 lab=t2}
+C {devices/lab_pin.sym} 630 910 0 1 {name=l32 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 810 910 0 0 {name=Mt2 w=1u l=0.5u model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 830 880 1 0 {name=l33 lab=t2}
+C {devices/lab_pin.sym} 790 910 0 0 {name=l34 lab=lg}
+C {devices/lab_pin.sym} 830 940 3 0 {name=l35 lab=j2}
+C {devices/lab_pin.sym} 830 910 0 1 {name=l36 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1050 910 0 0 {name=Mh2 w=0.15u l=0.13u model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1070 880 1 0 {name=l37 lab=j2}
+C {devices/lab_pin.sym} 1030 910 0 0 {name=l38 lab=hold_n}
+C {devices/lab_pin.sym} 1070 940 3 0 {name=l39 lab=k2}
+C {devices/lab_pin.sym} 1070 910 0 1 {name=l40 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 910 0 0 {name=Mk2 w=2u l=5u model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1280 880 1 0 {name=l41 lab=k2}
+C {devices/lab_pin.sym} 1240 910 0 0 {name=l42 lab=vbk}
+C {devices/lab_pin.sym} 1280 940 3 0 {name=l43 lab=vss}
+C {devices/lab_pin.sym} 1280 910 0 1 {name=l44 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1480 910 0 0 {name=Ma3 w=0.3u l=0.2u model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1500 880 1 0 {name=l45 lab=in}
+C {devices/lab_pin.sym} 1460 910 0 0 {name=l46 lab=vref}
+C {devices/lab_pin.sym} 1500 940 3 0 {name=l47 lab=t3}
+C {devices/lab_pin.sym} 1500 910 0 1 {name=l48 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 390 1110 0 0 {name=Mb3 w=0.3u l=0.2u model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 410 1080 1 0 {name=l49 lab=hs}
+C {devices/lab_pin.sym} 370 1110 0 0 {name=l50 lab=sense}
+C {devices/lab_pin.sym} 410 1140 3 0 {name=l51 lab=t3}
+C {devices/lab_pin.sym} 410 1110 0 1 {name=l52 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 590 1110 0 0 {name=Mt3 w=1u l=0.5u model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 610 1080 1 0 {name=l53 lab=t3}
+C {devices/lab_pin.sym} 570 1110 0 0 {name=l54 lab=lg}
+C {devices/lab_pin.sym} 610 1140 3 0 {name=l55 lab=j3}
+C {devices/lab_pin.sym} 610 1110 0 1 {name=l56 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 830 1110 0 0 {name=Mh3 w=0.15u l=0.13u model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 850 1080 1 0 {name=l57 lab=j3}
+C {devices/lab_pin.sym} 810 1110 0 0 {name=l58 lab=hold_n}
+C {devices/lab_pin.sym} 850 1140 3 0 {name=l59 lab=k3}
+C {devices/lab_pin.sym} 850 1110 0 1 {name=l60 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1110 0 0 {name=Mk3 w=2u l=5u model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1060 1080 1 0 {name=l61 lab=k3}
+C {devices/lab_pin.sym} 1020 1110 0 0 {name=l62 lab=vbk}
+C {devices/lab_pin.sym} 1060 1140 3 0 {name=l63 lab=vss}
+C {devices/lab_pin.sym} 1060 1110 0 1 {name=l64 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 1110 0 0 {name=M62 w=2u l=5u model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1280 1140 3 0 {name=l65 lab=hs}
+C {devices/lab_pin.sym} 1240 1110 0 0 {name=l66 lab=vbk6}
+C {devices/lab_pin.sym} 1280 1080 1 0 {name=l67 lab=s62}
+C {devices/lab_pin.sym} 1280 1110 0 1 {name=l68 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1480 1110 0 0 {name=Me62 w=1u l=0.5u model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1500 1140 3 0 {name=l69 lab=s62}
+C {devices/lab_pin.sym} 1460 1110 0 0 {name=l70 lab=lg_n}
+C {devices/lab_pin.sym} 1500 1080 1 0 {name=l71 lab=r62}
+C {devices/lab_pin.sym} 1500 1110 0 1 {name=l72 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 380 1310 0 0 {name=Mf62 w=0.15u l=0.13u model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 400 1340 3 0 {name=l73 lab=r62}
+C {devices/lab_pin.sym} 360 1310 0 0 {name=l74 lab=hold}
+C {devices/lab_pin.sym} 400 1280 1 0 {name=l75 lab=vdd}
+C {devices/lab_pin.sym} 400 1310 0 1 {name=l76 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 1310 0 0 {name=M63 w=2u l=5u model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 620 1340 3 0 {name=l77 lab=hs}
+C {devices/lab_pin.sym} 580 1310 0 0 {name=l78 lab=vbk6}
+C {devices/lab_pin.sym} 620 1280 1 0 {name=l79 lab=s63}
+C {devices/lab_pin.sym} 620 1310 0 1 {name=l80 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 820 1310 0 0 {name=Me63 w=1u l=0.5u model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 840 1340 3 0 {name=l81 lab=s63}
+C {devices/lab_pin.sym} 800 1310 0 0 {name=l82 lab=lg_n}
+C {devices/lab_pin.sym} 840 1280 1 0 {name=l83 lab=r63}
+C {devices/lab_pin.sym} 840 1310 0 1 {name=l84 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 1310 0 0 {name=Mf63 w=0.15u l=0.13u model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1060 1340 3 0 {name=l85 lab=r63}
+C {devices/lab_pin.sym} 1020 1310 0 0 {name=l86 lab=hold}
+C {devices/lab_pin.sym} 1060 1280 1 0 {name=l87 lab=vdd}
+C {devices/lab_pin.sym} 1060 1310 0 1 {name=l88 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 390 1530 0 0 {name=M4 w=0.15u l=10u model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 410 1560 3 0 {name=l89 lab=in}
+C {devices/lab_pin.sym} 370 1530 0 0 {name=l90 lab=hnode}
+C {devices/lab_pin.sym} 410 1500 1 0 {name=l91 lab=vdd}
+C {devices/lab_pin.sym} 410 1530 0 1 {name=l92 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 380 1760 0 0 {name=Mhs w=0.15u l=0.13u model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 400 1790 3 0 {name=l93 lab=hs}
+C {devices/lab_pin.sym} 360 1760 0 0 {name=l94 lab=hold}
+C {devices/lab_pin.sym} 400 1730 1 0 {name=l95 lab=hnode}
+C {devices/lab_pin.sym} 400 1760 0 1 {name=l96 lab=vdd}
+C {sg13g2_pr/cap_cmim.sym} 940 1760 0 0 {name=Chold w=18.2u l=18.2u model=cap_cmim spiceprefix=X}
+C {devices/lab_pin.sym} 940 1730 1 0 {name=l97 lab=hnode}
+C {devices/lab_pin.sym} 940 1790 3 0 {name=l98 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 390 2000 0 0 {name=M4r w=0.15u l=10u model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 410 2030 3 0 {name=l99 lab=nc}
+C {devices/lab_pin.sym} 370 2000 0 0 {name=l100 lab=hnode}
+C {devices/lab_pin.sym} 410 1970 1 0 {name=l101 lab=vdd}
+C {devices/lab_pin.sym} 410 2000 0 1 {name=l102 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 2000 0 0 {name=Mce w=0.15u l=0.13u model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 640 1970 1 0 {name=l103 lab=nc}
+C {devices/lab_pin.sym} 600 2000 0 0 {name=l104 lab=prech}
+C {devices/lab_pin.sym} 640 2030 3 0 {name=l105 lab=c1}
+C {devices/lab_pin.sym} 640 2000 0 1 {name=l106 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 830 2000 0 0 {name=Mcs w=0.8u l=5u model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 850 1970 1 0 {name=l107 lab=c1}
+C {devices/lab_pin.sym} 810 2000 0 0 {name=l108 lab=vbk}
+C {devices/lab_pin.sym} 850 2030 3 0 {name=l109 lab=vss}
+C {devices/lab_pin.sym} 850 2000 0 1 {name=l110 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1060 2000 0 0 {name=Mce2 w=0.15u l=0.13u model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1080 1970 1 0 {name=l111 lab=nc}
+C {devices/lab_pin.sym} 1040 2000 0 0 {name=l112 lab=prech}
+C {devices/lab_pin.sym} 1080 2030 3 0 {name=l113 lab=c2}
+C {devices/lab_pin.sym} 1080 2000 0 1 {name=l114 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 2000 0 0 {name=Mcg2 w=0.5u l=0.5u model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1280 1970 1 0 {name=l115 lab=c2}
+C {devices/lab_pin.sym} 1240 2000 0 0 {name=l116 lab=lg}
+C {devices/lab_pin.sym} 1280 2030 3 0 {name=l117 lab=c3}
+C {devices/lab_pin.sym} 1280 2000 0 1 {name=l118 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1470 2000 0 0 {name=Mcs2 w=1.6u l=5u model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1490 1970 1 0 {name=l119 lab=c3}
+C {devices/lab_pin.sym} 1450 2000 0 0 {name=l120 lab=vbk}
+C {devices/lab_pin.sym} 1490 2030 3 0 {name=l121 lab=vss}
+C {devices/lab_pin.sym} 1490 2000 0 1 {name=l122 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 360 2220 0 0 {name=Mpd w=0.3u l=0.5u model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 380 2250 3 0 {name=l123 lab=vss}
+C {devices/lab_pin.sym} 340 2220 0 0 {name=l124 lab=nc}
+C {devices/lab_pin.sym} 380 2190 1 0 {name=l125 lab=hnode}
+C {devices/lab_pin.sym} 380 2220 0 1 {name=l126 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 360 2480 0 0 {name=Mkd w=0.15u l=10u model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 380 2510 3 0 {name=l127 lab=kr}
+C {devices/lab_pin.sym} 340 2480 0 0 {name=l128 lab=kr}
+C {devices/lab_pin.sym} 380 2450 1 0 {name=l129 lab=vdd}
+C {devices/lab_pin.sym} 380 2480 0 1 {name=l130 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 570 2480 0 0 {name=Mks w=4u l=5u model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 590 2450 1 0 {name=l131 lab=kr}
+C {devices/lab_pin.sym} 550 2480 0 0 {name=l132 lab=vbk}
+C {devices/lab_pin.sym} 590 2510 3 0 {name=l133 lab=kq}
+C {devices/lab_pin.sym} 590 2480 0 1 {name=l134 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 390 2680 0 0 {name=Mkq w=0.15u l=0.13u model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 410 2650 1 0 {name=l135 lab=kq}
+C {devices/lab_pin.sym} 370 2680 0 0 {name=l136 lab=prech}
+C {devices/lab_pin.sym} 410 2710 3 0 {name=l137 lab=vss}
+C {devices/lab_pin.sym} 410 2680 0 1 {name=l138 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 630 2680 0 0 {name=Mkw w=0.15u l=0.13u model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 650 2710 3 0 {name=l139 lab=kr}
+C {devices/lab_pin.sym} 610 2680 0 0 {name=l140 lab=hold_n}
+C {devices/lab_pin.sym} 650 2650 1 0 {name=l141 lab=hs}
+C {devices/lab_pin.sym} 650 2680 0 1 {name=l142 lab=vdd}
+C {devices/capa.sym} 320 2920 0 0 {name=Cwire_hs value=2f lvs_ignore=true}
+C {devices/lab_pin.sym} 320 2890 1 0 {name=l143 lab=hs}
+C {devices/lab_pin.sym} 320 2950 3 0 {name=l144 lab=vss}
+C {devices/capa.sym} 450 2920 0 0 {name=Cwire_hnode value=1f lvs_ignore=true}
+C {devices/lab_pin.sym} 450 2890 1 0 {name=l145 lab=hnode}
+C {devices/lab_pin.sym} 450 2950 3 0 {name=l146 lab=vss}
