@@ -5,9 +5,13 @@
 * ------------------------------------------------------------------------------
 * Supply and pins
 * ------------------------------------------------------------------------------
-Vdd    vdd 0 {vdd}
-Xen    en pin_driver level={vdd}
-Xhi    hi pin_driver level={vdd}
+Vdd    vdd 0 pwl(0 0 1u {vdd})
+Ven    en_s 0 pwl(0 0 2u 0 2.005u {vdd})
+Ren    en_s en 1k
+Cen    en 0 10f
+Vhi    hi_s 0 pwl(0 0 1u {vdd})
+Rhi    hi_s hi 1k
+Chi    hi 0 10f
 Xlo    lo pin_driver level=0
 
 * ------------------------------------------------------------------------------
@@ -30,15 +34,16 @@ Xlg10  in4 out4 en hi lo ib4 vdd 0 preamp
 Xdet4  in4 detector ileak=10n
 Cl4    out4 0 20f
 
-* The transient starts from the operating point, where the hold loop is
-* already balanced, and runs on to show that the point holds.
+* The supply ramps, enable rises 1 us after it, and the baselines are read,
+* 74 us later, after the startup (under 35 us at every corner) and some ten
+* time constants of the hold loop.
 .control
 save v(out1) v(out2) v(out3) v(out4)
-tran 10n 20u
-meas tran b1 avg v(out1) from=18u to=20u
-meas tran b2 avg v(out2) from=18u to=20u
-meas tran b3 avg v(out3) from=18u to=20u
-meas tran b4 avg v(out4) from=18u to=20u
+tran 20n 80u 0 10n
+meas tran b1 avg v(out1) from=76u to=80u
+meas tran b2 avg v(out2) from=76u to=80u
+meas tran b3 avg v(out3) from=76u to=80u
+meas tran b4 avg v(out4) from=76u to=80u
 let shift_hg = abs(b2 - b1) * 1000
 let shift_lg = abs(b4 - b3) * 1000
 let vout = b1 * 1000

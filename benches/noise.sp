@@ -27,6 +27,9 @@ Rshot  in sh {rshot} temp={tshot}
 Csh    sh 0 1m
 
 .control
+* Where Newton fails, the operating point comes from a 200 us transient, so
+* that the hold loop has settled as it does after a power-up.
+optran 1 1 1 50n 200u 0
 save v(out)
 tran 0.2n 4u
 meas tran base avg v(out) from=1.8u to=1.99u

@@ -39,9 +39,16 @@ Ikrum  0 sense dc 0 ac 0
 
 * One amplifier is swept case by case, because the hold loop inside the
 * Krummenacher loop makes a joint operating point of many copies fragile.
+* The node sets are the settled transient values of the wake testbench at
+* 10 nA (hold node, out and in at 1.08, 1.2 and 1.32 V), as lines in vdd.
 .options rshunt=1e12
-.nodeset v(xamp.xkrum.hnode)={vdd-0.45} v(xamp.xkrum.hs)={vdd-0.45} v(out)=0.36 v(sense)=0.36 v(in)=0.35 v(inc)=0.35 v(xamp.xkrum.nc)={vdd} v(xamp.xkrum.kr)={vdd-0.3}
+.nodeset v(xamp.xkrum.hnode)={0.746+1.61*(vdd-1.2)} v(xamp.xkrum.hs)={0.746+1.61*(vdd-1.2)}
++ v(out)={0.36-(vdd-1.2)} v(sense)={0.36-(vdd-1.2)} v(in)={0.35-0.68*(vdd-1.2)} v(inc)={0.35-0.68*(vdd-1.2)}
++ v(xamp.xkrum.nc)={vdd} v(xamp.xkrum.kr)={vdd-0.3}
 .control
+* Where Newton fails, the operating point comes from a 200 us transient, so
+* that the hold loop has settled as it does after a power-up.
+optran 1 1 1 50n 200u 0
 op
 let vsup = v(vdd)
 set vs = $&vsup

@@ -10,17 +10,20 @@ otherwise.
 =====================================
 
 The plan put vref near 0.4 V with long-channel pair devices of W/L near 1.
-In this kit the sg13_lv NMOS has a low threshold at nanoampere currents. A
-0.4 x 0.4 um device needs only 0.125 V of VGS at 2.5 nA (0.277 V at
-slow_cold, 0.044 V at fast_hot), and long devices need even less. With
-vref = VGS + 0.12 V the output baseline would sit near 0.2 V at fast_hot,
-below the cascode's floor.
+In this kit the sg13_lv NMOS has a low threshold at nanoampere currents, and
+long devices have a lower one still. A 0.4 x 0.4 um device needs only 0.141 V
+of VGS at 2.5 nA (0.291 V at slow_cold, 0.060 V at fast_hot). With
+vref = VGS + Vx the baseline then sat at 0.21 V at fast_hot, where the NMOS
+cascode is in triode, and the 1 ke point of the linearity bench fell 15 %
+below the line.
 
-The pair devices were made small (0.4 x 0.4 um) and the tail voltage raised
-to about 0.2 V, which gives a baseline near 0.33 V at tt. The input device
-keeps a short channel so that its VGS (0.34 V at 6 uA) stays above the tail
-voltage by the drain margin that the input-side pair device needs. The cost
-is matching, so the baseline sigma stretch row is missed.
+The pair devices are now 0.3 x 0.2 um (0.204, 0.362 and 0.113 V of VGS), and
+Vx comes from a self-cascode of twelve pair-size devices under the vref
+replica (0.163, 0.150 and 0.152 V), so the baseline sits near 0.36 V at tt,
+0.45 V at slow_cold and 0.25 V at fast_hot (wake testbench). The input device
+keeps a short channel so that its VGS (0.35 V at tt) stays above Vx by the
+drain margin of the input-side pair device. The cost is matching, so the
+baseline sigma stretch row is missed.
 
 2. Out-gate low-pass loaded the core
 ====================================

@@ -100,7 +100,7 @@ The following table lists every finding.
      - Baseline sigma. Small tail units alone give 7.4 mV.
      - moderate
      - Tail units of 2 x 5 um. The pair devices had to become small
-       (0.4 x 0.4 um) to keep vref in its window (design notes, section 1),
+       (0.3 x 0.2 um) to keep vref in its window (design notes, section 1),
        so the stretch row is missed.
      - baseline_sigma, 30 samples at tt
    * - DR-12
@@ -112,7 +112,9 @@ The following table lists every finding.
        leak towards vdd, where the pre-charge clamp restores it. The node is
        returned to vdd, so it rises with the supply at power-up. An upper
        clamp was tried and removed (design notes, section 4).
-     - wake bench; a 5 ms gate-off is not run yet (listed)
+     - wake_cases bench, lifted_hold_wake row (the node lifted by 0.16 V
+       while gated, as 16 pA would in 5 ms); a discharged node is not run,
+       because no path discharges it
    * - DR-13
      - First enable, and enable after a range change while gated, take 20
        to 30 us because the leakage state has to be learned at IK/2.
@@ -120,7 +122,8 @@ The following table lists every finding.
      - Not fixed. A learning pair driving the hold node after pre-charge
        was tried and rang with the Krummenacher loop (design notes,
        section 3).
-     - still open (listed in signoff/pending)
+     - wake_cases bench, first_enable and range_change_wake rows, both open
+       and listed in signoff/pending
    * - DR-14
      - The phase-margin bench breaks only the core loop, so the
        Krummenacher loop's own margin is never seen.

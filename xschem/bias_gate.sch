@@ -12,7 +12,9 @@ T {hold = NAND(on, done), so it cannot glitch low when en rises} 300 730 0 0 0.3
 T {prech = NOR(off, done)} 300 1010 0 0 0.35 0.35 {}
 T {Reference, 1 uA, and its mirrors} 300 1310 0 0 0.35 0.35 {}
 T {en opens the reference, so no current
-flows from the bias DAC while gated} 480 1390 0 0 0.25 0.25 {}
+flows from the bias DAC while gated; a
+transmission gate, because an NMOS alone
+starves the reference at slow_cold} 480 1390 0 0 0.25 0.25 {}
 T {stacked diodes, so that every leg runs at the reference's own Vds, all in} 300 1540 0 0 0.35 0.35 {}
 T {1 um fingers because the current per width of lv devices moves with finger width} 300 1560 0 0 0.35 0.35 {}
 T {0.5 uA legs, cascoded because the lv NMOS gains 1 % per 10 mV of Vds here} 300 1770 0 0 0.35 0.35 {}
@@ -164,11 +166,16 @@ C {devices/lab_pin.sym} 1500 1110 1 0 {name=l87 lab=prech_n}
 C {devices/lab_pin.sym} 1460 1140 0 0 {name=l88 lab=prech}
 C {devices/lab_pin.sym} 1500 1170 3 0 {name=l89 lab=vss}
 C {devices/lab_pin.sym} 1500 1140 0 1 {name=l90 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 360 1420 0 0 {name=Mrsw w=1u l=0.13u model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 1420 0 0 {name=Mrsw w=2u l=0.13u model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 380 1390 1 0 {name=l91 lab=ibias}
 C {devices/lab_pin.sym} 340 1420 0 0 {name=l92 lab=on}
 C {devices/lab_pin.sym} 380 1450 3 0 {name=l93 lab=rt}
 C {devices/lab_pin.sym} 380 1420 0 1 {name=l94 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1420 0 0 {name=Mrsp w=4u l=0.13u model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1020 1390 1 0 {name=l305 lab=ibias}
+C {devices/lab_pin.sym} 980 1420 0 0 {name=l306 lab=off}
+C {devices/lab_pin.sym} 1020 1450 3 0 {name=l307 lab=rt}
+C {devices/lab_pin.sym} 1020 1420 0 1 {name=l308 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 360 1640 0 0 {name=Mrc w=20u l=4u ng=20 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 380 1610 1 0 {name=l95 lab=rt}
 C {devices/lab_pin.sym} 340 1640 0 0 {name=l96 lab=rt}
@@ -319,12 +326,12 @@ C {devices/lab_pin.sym} 800 4080 3 0 {name=l209 lab=vss}
 C {devices/lab_pin.sym} 800 4050 0 1 {name=l210 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 4290 0 0 {name=Mko1 w=0.15u l=0.13u model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 4260 1 0 {name=l211 lab=bkg}
-C {devices/lab_pin.sym} 380 4290 0 0 {name=l212 lab=hold_n}
+C {devices/lab_pin.sym} 380 4290 0 0 {name=l212 lab=on}
 C {devices/lab_pin.sym} 420 4320 3 0 {name=l213 lab=ko}
 C {devices/lab_pin.sym} 420 4290 0 1 {name=l214 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 4290 0 0 {name=Mko2 w=0.15u l=0.13u model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 660 4260 1 0 {name=l215 lab=ko}
-C {devices/lab_pin.sym} 620 4290 0 0 {name=l216 lab=hold_n}
+C {devices/lab_pin.sym} 620 4290 0 0 {name=l216 lab=on}
 C {devices/lab_pin.sym} 660 4320 3 0 {name=l217 lab=vbk}
 C {devices/lab_pin.sym} 660 4290 0 1 {name=l218 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1160 4290 0 0 {name=Ck w=10u l=10u model=cap_cmim spiceprefix=X}
@@ -342,12 +349,12 @@ C {devices/lab_pin.sym} 610 4490 1 0 {name=l227 lab=s6}
 C {devices/lab_pin.sym} 610 4520 0 1 {name=l228 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 810 4520 0 0 {name=M6o1 w=0.15u l=0.13u model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 830 4550 3 0 {name=l229 lab=bk6g}
-C {devices/lab_pin.sym} 790 4520 0 0 {name=l230 lab=hold}
+C {devices/lab_pin.sym} 790 4520 0 0 {name=l230 lab=off}
 C {devices/lab_pin.sym} 830 4490 1 0 {name=l231 lab=b6o}
 C {devices/lab_pin.sym} 830 4520 0 1 {name=l232 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1030 4520 0 0 {name=M6o2 w=0.15u l=0.13u model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1050 4550 3 0 {name=l233 lab=b6o}
-C {devices/lab_pin.sym} 1010 4520 0 0 {name=l234 lab=hold}
+C {devices/lab_pin.sym} 1010 4520 0 0 {name=l234 lab=off}
 C {devices/lab_pin.sym} 1050 4490 1 0 {name=l235 lab=vbk6}
 C {devices/lab_pin.sym} 1050 4520 0 1 {name=l236 lab=vdd}
 C {sg13g2_pr/cap_cmim.sym} 680 4740 0 0 {name=C6 w=10u l=10u model=cap_cmim spiceprefix=X}
@@ -425,12 +432,12 @@ C {devices/lab_pin.sym} 380 5580 3 0 {name=l293 lab=vss}
 C {devices/lab_pin.sym} 380 5550 0 1 {name=l294 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 5780 0 0 {name=Mrs1 w=0.15u l=0.13u model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 5750 1 0 {name=l295 lab=vrr}
-C {devices/lab_pin.sym} 380 5780 0 0 {name=l296 lab=hold_n}
+C {devices/lab_pin.sym} 380 5780 0 0 {name=l296 lab=on}
 C {devices/lab_pin.sym} 420 5810 3 0 {name=l297 lab=ro}
 C {devices/lab_pin.sym} 420 5780 0 1 {name=l298 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 5780 0 0 {name=Mrs2 w=0.15u l=0.13u model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 660 5750 1 0 {name=l299 lab=ro}
-C {devices/lab_pin.sym} 620 5780 0 0 {name=l300 lab=hold_n}
+C {devices/lab_pin.sym} 620 5780 0 0 {name=l300 lab=on}
 C {devices/lab_pin.sym} 660 5810 3 0 {name=l301 lab=vref}
 C {devices/lab_pin.sym} 660 5780 0 1 {name=l302 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1160 5780 0 0 {name=Cr w=10u l=10u model=cap_cmim spiceprefix=X}

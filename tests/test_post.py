@@ -1,0 +1,117 @@
+# ==============================================================================
+# test_post.py      Tests of the testbench post-processing
+# ==============================================================================
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+POST = Path(__file__).resolve().parent.parent / "benches" / "post.py"
+
+
+def write_complex(path, f, values):
+    with open(path, "w") as handle:
+        for x, value in zip(f, values):
+            handle.write(f" {x:.10e}  {value.real:.10e}  {value.imag:.10e} \n")
+
+
+def write_loop(folder, case, loop, out_volts):
+    f = np.logspace(2, 10, 161)
+    # ideal voltage and current injection ratios of a loop with no loading
+    write_complex(folder / f"loop_{case}_tv.txt", f, loop(f))
+    write_complex(folder / f"loop_{case}_ti.txt", f, loop(f) * 1e6 + 1e6)
+    (folder / f"loop_{case}_op.txt").write_text(f" 1.2000000000e+00  {out_volts:.10e} \n")
+
+
+def run_post(folder, bench):
+    env = dict(os.environ, SIGNOFF_DIR=str(folder))
+    result = subprocess.run([sys.executable, str(POST), bench], capture_output=True, text=True, env=env)
+    figures = {}
+    for line in result.stdout.splitlines():
+        name, value = line.split(" = ")
+        figures[name] = float(value)
+    return result.returncode, figures, result.stderr
+
+
+def one_pole(f):
+    return 1000 / (1 + 1j * f / 1e3)
+
+
+def two_pole(f):
+    return 1e4 / ((1 + 1j * f / 100) * (1 + 1j * f / 3e5))
+
+
+# ------------------------------------------------------------------------------
+# Stability
+# ------------------------------------------------------------------------------
+def test_stability_worst_case_in_both_orders(tmp_path):
+    for first, second in ((one_pole, two_pole), (two_pole, one_pole)):
+        for name in os.listdir(tmp_path):
+            os.remove(tmp_path / name)
+        write_loop(tmp_path, "hg_core", first, 0.35)
+        write_loop(tmp_path, "hg_krum0", second, 0.35)
+        write_loop(tmp_path, "lg_core", one_pole, 0.35)
+        code, figures, _ = run_post(tmp_path, "stability")
+        assert code == 0
+        assert abs(figures["pm_lg_deg"] - 90.0) < 0.5
+        assert figures["pm_hg_deg"] < 40
+        assert figures["pm_hg_deg"] == min(figures["pm_hg_core_deg"], figures["pm_hg_krum0_deg"])
+
+
+def test_stability_unconverged_operating_point_drops_the_range(tmp_path):
+    write_loop(tmp_path, "hg_core", one_pole, 0.35)
+    write_loop(tmp_path, "hg_krum10", one_pole, 1.11)
+    write_loop(tmp_path, "lg_core", one_pole, 0.35)
+    code, figures, errors = run_post(tmp_path, "stability")
+    assert code == 0
+    assert "pm_hg_deg" not in figures
+    assert "did not converge" in errors
+    assert abs(figures["pm_lg_deg"] - 90.0) < 0.5
+
+
+def test_stability_missing_current_injection_fails(tmp_path):
+    write_loop(tmp_path, "hg_core", one_pole, 0.35)
+    write_loop(tmp_path, "lg_core", one_pole, 0.35)
+    os.remove(tmp_path / "loop_lg_core_ti.txt")
+    code, figures, _ = run_post(tmp_path, "stability")
+    assert code != 0
+    assert "pm_lg_deg" not in figures
+
+
+# ------------------------------------------------------------------------------
+# Start-up
+# ------------------------------------------------------------------------------
+def write_wake(folder, t, v):
+    with open(folder / "wake.txt", "w") as handle:
+        for x, y in zip(t, v):
+            handle.write(f" {x:.10e}  {y:.10e} \n")
+
+
+def test_startup_exponential(tmp_path):
+    t = np.linspace(0, 150e-6, 30001)
+    v = 0.35 + 0.3 * np.exp(-t / 4e-6)
+    write_wake(tmp_path, t, v)
+    code, figures, _ = run_post(tmp_path, "wake")
+    assert code == 0
+    assert abs(figures["startup_us"] - 4 * np.log(0.3 / 0.005)) < 0.05
+    assert figures["startup_settled"] == 1
+
+
+def test_startup_stuck_at_a_rail_is_not_settled(tmp_path):
+    t = np.linspace(0, 150e-6, 30001)
+    v = np.where(t < 110e-6, 0.007, 0.35)
+    write_wake(tmp_path, t, v)
+    code, figures, _ = run_post(tmp_path, "wake")
+    assert code == 0
+    assert figures["startup_settled"] == 0
+    assert figures["startup_us"] > 59
+
+
+def test_startup_garbled_file_fails(tmp_path):
+    (tmp_path / "wake.txt").write_text(" 0.0  0.35 \n 1e-6  0.3x5 \n")
+    code, figures, _ = run_post(tmp_path, "wake")
+    assert code != 0
+    assert figures == {}
