@@ -121,3 +121,61 @@ VGS1 by 50 mV, so the peak per electron fell. A 2 um cascode raised the peak by
 ngspice's wrdata writes ten significant digits, so time steps of femtoseconds
 at the enable edge print the same time twice. The wrdata reader rejected
 them as non-increasing. It now refuses only a time that falls.
+
+9. Reference starved at slow_cold
+=================================
+
+The reference was first cut by one 1 x 0.13 um NMOS in series with the
+stacked diodes. At slow_cold its gate drive is the 1.08 V supply less the
+diode stack (about 0.55 V), so it passed only 275 nA of the 1 uA bench
+current. Every line then ran at a quarter of its current, the bias lines took
+30 us to settle, and the charge gain at slow_cold fell to 0.07 mV/ke because
+out had not left its rail by the time of the hit.
+
+The switch is now a transmission gate (NMOS 2 x 0.13 um, PMOS 4 x 0.13 um),
+and the reference carries its full current at every corner.
+
+10. Bias lines shared charge at first power-up
+==============================================
+
+The vbk, vbk6 and vref lines were connected to their generators only at the
+end of pre-charge. At the first enable the line capacitors were still
+uncharged, so connecting them pulled the generator nodes back (vrr fell from
+0.46 to 0.05 V) and the lines settled 10 us later. The line switches now
+follow en, so the lines charge together with their generators and are still
+held while gated.
+
+11. Operating points that had not settled
+=========================================
+
+ngspice fell back to its transient operating point in most testbenches. Its
+default run of 10 us is shorter than the hold loop's start-up, so the
+stability testbench once took its AC analysis about an operating point with
+out at 0.14 V (high gain, 10 nA, tt), and the noise testbench gave 117 e
+instead of 109 e. The stability and noise testbenches now set the transient
+operating point to 200 us with 50 ns steps. The baseline testbench no longer
+needs an operating point. It ramps the supply and reads the baselines 74 us
+after enable, with a 10 ns step limit, because some mismatch samples stopped
+with a time step too small near the end of pre-charge.
+
+12. Learning the leakage state at wake
+======================================
+
+Two circuits were tried to learn 10 nA within the wake time, both driving
+only the sense node for about 3 us after pre-charge.
+
+A transconductor with a PMOS mirror load (12.5 nA tail) settled 12 to 24 mV
+away from the Krummenacher null, because its mirror output sat at the hold
+node's voltage, and the cut of its source-side switches discharged their
+source nodes into the sense node after the window.
+
+Three extra Krummenacher units, whose vref side was dumped through a cascode
+at vcn so that both devices see the main units' drain voltages, with
+drain-side switches, met the range change (0.49 mV) and the lifted hold node
+(2.1 mV) at tt, and kept wake_baseline at 0.77 mV. At a first enable the
+bias lines are not settled during the window, so the unit learned against a
+rising vref and an unpowered M6. The start-up from a supply ramp grew from 23
+to 44 us at tt, and the function testbench, which enables 35 us before its
+hit, lost its high-gain response. The unit was removed. It needs a window
+that opens only when vbk6 and vref have settled, or lines that settle within
+the pre-charge at a first enable.

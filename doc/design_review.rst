@@ -41,8 +41,9 @@ The following table lists every finding.
      - Fast_hot at 40 C, gated. The reference diode keeps the 1 uA bench
        current, so the gated supply current is about 1 uA.
      - serious
-     - Series switch on the reference diode, opened by en. Benches source
-       ibias from vdd through a PMOS mirror.
+     - Series transmission gate on the reference diode, opened by en (an
+       NMOS alone starved the reference at slow_cold, design notes,
+       section 9). Benches source ibias from vdd through a PMOS mirror.
      - supply bench, off_current at 40 C at every corner
    * - DR-3
      - Supply ramp with en high, 10 nA. Only IK/2 moves the hold node,
@@ -79,9 +80,9 @@ The following table lists every finding.
      - A range change while gated leaves M4 holding the other range's
        current, so the baseline settles in about 13 us.
      - moderate
-     - Treated as a configuration step with its settling time in the
-       datasheet. DR-13 reopens it.
-     - not run yet (listed in signoff/pending)
+     - Treated as a configuration step at first. DR-13 reopens it.
+     - wake_cases bench, range_change_wake row (missed, listed in
+       signoff/pending)
    * - DR-9
      - A full-scale hit moves the hold node by Q/C_hold and the M4 current
        by 10 to 50 %.
@@ -113,15 +114,19 @@ The following table lists every finding.
        returned to vdd, so it rises with the supply at power-up. An upper
        clamp was tried and removed (design notes, section 4).
      - wake_cases bench, lifted_hold_wake row (the node lifted by 0.16 V
-       while gated, as 16 pA would in 5 ms); a discharged node is not run,
-       because no path discharges it
+       while gated, as 16 pA would in 5 ms). The clamp restores the node to
+       0.8 IK/2, and the remaining 10 nA is learned as in DR-13, so the row
+       is missed and listed. A discharged node is not run, because no path
+       discharges it.
    * - DR-13
      - First enable, and enable after a range change while gated, take 20
        to 30 us because the leakage state has to be learned at IK/2.
      - serious
-     - Not fixed. A learning pair driving the hold node after pre-charge
-       was tried and rang with the Krummenacher loop (design notes,
-       section 3).
+     - Not fixed after three attempts. A learning pair rang with the
+       Krummenacher loop (design notes, section 3). A transconductor with a
+       mirror load settled off the null, and three learning units met the
+       range change and the lifted node at tt but learned against unsettled
+       bias lines at a first enable (design notes, section 12).
      - wake_cases bench, first_enable and range_change_wake rows, both open
        and listed in signoff/pending
    * - DR-14

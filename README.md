@@ -45,7 +45,41 @@ The top-level subcircuit `preamp` has the following ports.
 
 ## 3. Results
 
-RESULTS_TABLE
+The following table holds the figures of the sign-off run of 23 December 2026
+(`signoff run signoff/preamp.toml`, its `spec/table.md` and `spec/values.csv`).
+Every figure comes from the schematic netlists with the kit's junction areas
+and estimated wire loads. No layout is drawn yet, and the model's figures do
+not exist yet. ENC and power are specified at tt only, and off_current is
+taken at 40 C at each corner. The last three rows are the project's own, and
+they stand in `signoff/pending` with the model row.
+
+| row | limit | unit | tt | slow_cold | fast_hot | status |
+|---|---|---|---|---|---|---|
+| enc_high_gain | at most 200 | e rms | 109 |  |  | met |
+| linearity_high_gain | at most 5 | % | 1.59 | 0.969 | 2.73 | met |
+| linearity_low_gain | at most 5 | % | 1.27 | 3.73 | 0.88 | met |
+| baseline_shift_high_gain | at most 15 | mV | 2.86 | 2.66 | 1.8 | met |
+| baseline_shift_low_gain | at most 15 | mV | 2.1 | 1.89 | 1.65 | met |
+| baseline_sigma | at most 5 | mV | 21.9 |  |  | missed (stretch) |
+| phase_margin_high_gain | at least 45 | deg | 76.1 | 78.6 | 73.6 | met |
+| phase_margin_low_gain | at least 45 | deg | 69.5 | 73 | 68.6 | met |
+| wake_baseline | at most 5 | mV | 1.58 | 0.114 | 2.2 | met |
+| wake_amplitude | at most 5 | % | 0.00671 | 0.0123 | 0.101 | met |
+| startup | at most 50 | us | 22.6 | 35.2 | 11.6 | met |
+| power_high_gain | at most 15 | uW | 11.8 |  |  | met |
+| power_low_gain | at most 15 | uW | 11.8 |  |  | met |
+| off_current | at most 50 | nA | 21.8 | 17.9 | 45.7 | met |
+| charge_gain_high_typical | 22.7 to 29.4 | mV/ke | 23.3 |  |  | met |
+| charge_gain_high | 20.0 to 30.7 | mV/ke | 23.3 | 22.1 | 24 | met |
+| charge_gain_low_typical | 7.57 to 9.79 | mV/ke | 8.57 |  |  | met |
+| charge_gain_low | 6.68 to 10.24 | mV/ke | 8.57 | 8.18 | 9.18 | met |
+| model_agreement | at most 5 | % |  |  |  | open, no model yet |
+| first_enable | at most 5 | mV | 841 | 588 | 111 | missed, listed |
+| range_change_wake | at most 5 | mV | 3.17 | 6.24 | 255 | missed, listed |
+| lifted_hold_wake | at most 5 | mV | 352 | 587 | 22.3 | missed, listed |
+
+The stretch row baseline_sigma (30 mismatch samples at tt) gates nothing. The
+verdict of that run is SIGNOFF OPEN.
 
 ## 4. Use
 
