@@ -162,7 +162,9 @@ with a time step too small near the end of pre-charge.
 ======================================
 
 Two circuits were tried to learn 10 nA within the wake time, both driving
-only the sense node for about 3 us after pre-charge.
+only the sense node for about 3 us after pre-charge. The figures below come
+from signoff sim runs of the wake, wake_cases and function testbenches and
+from one whole sign-off run, all on the schematic.
 
 A transconductor with a PMOS mirror load (12.5 nA tail) settled 12 to 24 mV
 away from the Krummenacher null, because its mirror output sat at the hold
@@ -176,6 +178,16 @@ drain-side switches, met the range change (0.49 mV) and the lifted hold node
 bias lines are not settled during the window, so the unit learned against a
 rising vref and an unpowered M6. The start-up from a supply ramp grew from 23
 to 44 us at tt, and the function testbench, which enables 35 us before its
-hit, lost its high-gain response. The unit was removed. It needs a window
-that opens only when vbk6 and vref have settled, or lines that settle within
-the pre-charge at a first enable.
+hit, lost its high-gain response.
+
+A detector that opened the window only once four M6 units on the vbk6 line
+outran one tail unit on vbk kept the function testbench and cut the start-up
+at tt to 20 us. The range change (0.54 mV) and the lifted node (3.7 mV) were
+met at tt, but the first enable still missed, because its window opens 6.7 us
+after enable and out winds up against its rail while the lines settle. At the
+other corners the range change reached 250 mV (fast_hot) and the lifted node
+588 mV (slow_cold), linearity in high gain failed at slow_cold, and the
+stability and supply testbenches stopped with time steps too small. The unit
+and its detector were removed, so the circuit is the one without learning.
+Learning within the wake time needs an anti-windup path that holds the input
+near its operating point while out is at a rail.

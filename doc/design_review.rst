@@ -75,7 +75,8 @@ The following table lists every finding.
      - moderate
      - Decode in range_sw. The series switches close only for low_gain = 1
        and low_gain_n = 0.
-     - not run yet (listed in signoff/pending)
+     - range_pins bench, range_pins_both_high row (high-gain window at
+       every corner)
    * - DR-8
      - A range change while gated leaves M4 holding the other range's
        current, so the baseline settles in about 13 us.

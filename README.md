@@ -50,8 +50,8 @@ The following table holds the figures of the sign-off run of 23 December 2026
 Every figure comes from the schematic netlists with the kit's junction areas
 and estimated wire loads. No layout is drawn yet, and the model's figures do
 not exist yet. ENC and power are specified at tt only, and off_current is
-taken at 40 C at each corner. The last three rows are the project's own, and
-they stand in `signoff/pending` with the model row.
+taken at 40 C at each corner. The last four rows are the project's own. Three of
+them are missed and stand in `signoff/pending` with the model row.
 
 | row | limit | unit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|---|
@@ -74,6 +74,7 @@ they stand in `signoff/pending` with the model row.
 | charge_gain_low_typical | 7.57 to 9.79 | mV/ke | 8.57 |  |  | met |
 | charge_gain_low | 6.68 to 10.24 | mV/ke | 8.57 | 8.18 | 9.18 | met |
 | model_agreement | at most 5 | % |  |  |  | open, no model yet |
+| range_pins_both_high | 20 to 30.7 | mV/ke | 23.5 | 22.3 | 24.2 | met |
 | first_enable | at most 5 | mV | 841 | 588 | 111 | missed, listed |
 | range_change_wake | at most 5 | mV | 3.17 | 6.24 | 255 | missed, listed |
 | lifted_hold_wake | at most 5 | mV | 352 | 587 | 22.3 | missed, listed |
