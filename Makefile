@@ -9,7 +9,8 @@ CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
-LVS      := $(CELLS:%=build/lvs/%.spice)
+DRAWN    := csa_core krum_fb
+LVS      := $(DRAWN:%=build/lvs/%.spice)
 
 .PHONY: all netlists lvs-netlists run test test-measure signoff clean
 

@@ -6,9 +6,7 @@
 import os
 import sys
 
-sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "model"))
-
-import measure  # noqa: E402
+import measure
 
 HITS = {
     "hg": [(35e-6 + 5e-6 * k, q) for k, q in enumerate((1000, 2000, 4000, 6000, 8000, 10000))],

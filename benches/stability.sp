@@ -3,18 +3,6 @@
 .include $ROOT/benches/fixture.spice
 
 * ------------------------------------------------------------------------------
-* Top level with both loops brought out
-* ------------------------------------------------------------------------------
-* Same blocks as preamp. The core input (inc) and the Krummenacher sense
-* input are ports, so the bench can insert its injection sources.
-.subckt preamp_loop in inc out sense en low_gain low_gain_n ibias vdd vss
-Xbias  vdd vss ibias en vbp vcp vcn vbk vbk6 vref off on hold hold_n prech prech_n bias_gate
-Xcore  vdd vss inc out vbp vcp vcn csa_core
-Xrange vdd vss in out low_gain low_gain_n hold hold_n off lg lg_n range_sw
-Xkrum  vdd vss in sense vref vbk vbk6 lg lg_n hold hold_n prech krum_fb
-.ends preamp_loop
-
-* ------------------------------------------------------------------------------
 * Supply, pins and detector
 * ------------------------------------------------------------------------------
 Vdd    vdd 0 {vdd}
@@ -24,7 +12,7 @@ Rlg    lg_s lg 1k
 Vlgn   lgn_s 0 {vdd}
 Rlgn   lgn_s lgn 1k
 Xdac   vdd vdd ib dac_mirror
-Xamp   in inc out sense en lg lgn ib vdd 0 preamp_loop
+Xamp   in inc out sense en lg lgn ib vdd 0 preamp_open
 Cd     in 0 100f
 Ileak  in 0 1n
 Cl     out 0 20f

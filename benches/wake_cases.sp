@@ -47,10 +47,10 @@ Xdac3  vdd vdd ib3 dac_mirror
 Xamp3  in3 out3 en3 lo hi ib3 vdd 0 preamp
 Xdet3  in3 detector ileak=10n
 Cl3    out3 0 20f
-Ilift  0 xamp3.xkrum.hnode pwl(0 0 45u 0 45.01u 2n 85u 2n 85.01u 0)
+Ilift  0 xamp3.xloop.xkrum.hnode pwl(0 0 45u 0 45.01u 2n 85u 2n 85.01u 0)
 
 .control
-save v(out1) v(out2) v(out3) v(xamp3.xkrum.hnode)
+save v(out1) v(out2) v(out3) v(xamp3.xloop.xkrum.hnode)
 tran 10n 130u
 meas tran first_early avg v(out1) from=24.9u to=24.99u
 meas tran first_settled avg v(out1) from=59u to=60u

@@ -11,7 +11,7 @@ import pytest
 
 HERE   = Path(__file__).resolve().parent
 CASES  = HERE / "cases"
-SCRIPT = HERE.parent / "model" / "measure.py"
+SCRIPT = HERE.parent / "benches" / "measure.py"
 
 sys.dont_write_bytecode = True
 sys.path.insert(0, str(SCRIPT.parent))

@@ -2,10 +2,7 @@
 # xschem.mk    xschem netlists of the leaf cells
 # ==============================================================================
 
-XSCHEM_TOOLS := tools/
-
 PDK_ROOT    ?= /opt/pdk
-PYTHON      ?= python3
 XSCHEM      ?= xschem
 XSCHEM_RC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 XSCHEM_HOME := build/xschem_home
@@ -32,10 +29,7 @@ build/xschem/%.spice: xschem/%.sch
 # LVS netlist
 # ------------------------------------------------------------------------------
 
-# xschem 3.4.7 has no expr_eng(), so the resistor values written by the kit
-# lvs_format stay as text and are evaluated afterwards.
 build/lvs/%.spice: xschem/%.sch
 	@mkdir -p $(XSCHEM_HOME)/.xschem $(@D)
 	$(XSCHEM_ENV) $(XSCHEM) -n -s -q -x --rcfile $(XSCHEM_RC) \
 	  --tcl '$(XSCHEM_LVS_TCL)' -o $(@D) -N $(@F) $< || { rm -f $@; exit 1; }
-	$(PYTHON) $(XSCHEM_TOOLS)spice_to_xschem.py --eval-lvs $@ || { rm -f $@; exit 1; }
