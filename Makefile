@@ -11,16 +11,24 @@ CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 DRAWN    := csa_core krum_fb
 LVS      := $(DRAWN:%=build/lvs/%.spice)
+LAID     := csa_core
+GDS      := $(LAID:%=build/gds/%.gds)
+PICTURES := $(LAID:%=doc/%_layout.png)
 
-.PHONY: all netlists lvs-netlists run test test-measure signoff clean
+.PHONY: all netlists lvs-netlists layout pictures run test test-measure signoff clean
 
 all: netlists
 
 include tools/xschem.mk
+include tools/layout.mk
 
 netlists: $(NETLISTS)
 
 lvs-netlists: $(LVS)
+
+layout: $(GDS)
+
+pictures: $(PICTURES)
 
 # ------------------------------------------------------------------------------
 # Whole amplifier at typical
@@ -37,7 +45,7 @@ test: netlists test-measure signoff
 test-measure:
 	cd tests && $(PYTHON) -m pytest -q
 
-signoff: netlists
+signoff: netlists lvs-netlists layout
 	@status=0; for config in $(CONFIGS); do \
 	  $(SIGNOFF) run $$config || status=1; \
 	done; \

@@ -16,6 +16,7 @@ HITS = {
 GATE_AT = 60e-6
 BASELINE_RANGE = (0.15, 0.8)
 SETTLED_FROM, SETTLED_TO = 140e-6, 144.9e-6
+CORE_CASES = ("hg_core0", "hg_core10", "lg_core0", "lg_core10")
 
 
 def path(name):
@@ -33,6 +34,19 @@ def linearity():
         print(f"slope_{gain}_mv_per_ke = {result['slope'] * 1e6:.4g}")
 
 
+def loop_margin(case):
+    _, out = measure.read_real(path(f"loop_{case}_op.txt"))
+    if not BASELINE_RANGE[0] < out[-1] < BASELINE_RANGE[1]:
+        print(f"post.py: loop_{case}: out is at {out[-1]:.3f} V in the operating point, "
+              "off its baseline, so the operating point did not converge", file=sys.stderr)
+        return None
+    f, tv = measure.read_complex(path(f"loop_{case}_tv.txt"))
+    f_i, ti = measure.read_complex(path(f"loop_{case}_ti.txt"))
+    if len(f) != len(f_i) or not (f == f_i).all():
+        raise measure.MeasureError(f"loop_{case}: the two injections have different frequencies")
+    return measure.phase_margin(f, measure.middlebrook(tv, ti))["margin"]
+
+
 def stability():
     worst, failed = {}, set()
     for name in sorted(os.listdir(path(""))):
@@ -40,19 +54,12 @@ def stability():
             continue
         case = name[len("loop_"):-len("_tv.txt")]
         gain = case.split("_")[0]
-        _, out = measure.read_real(path(f"loop_{case}_op.txt"))
-        if not BASELINE_RANGE[0] < out[-1] < BASELINE_RANGE[1]:
-            print(f"post.py stability: loop_{case}: out is at {out[-1]:.3f} V in the operating point, "
-                  "off its baseline, so the operating point did not converge", file=sys.stderr)
+        margin = loop_margin(case)
+        if margin is None:
             failed.add(gain)
             continue
-        f, tv = measure.read_complex(path(name))
-        f_i, ti = measure.read_complex(path(f"loop_{case}_ti.txt"))
-        if len(f) != len(f_i) or not (f == f_i).all():
-            raise measure.MeasureError(f"loop_{case}: the two injections have different frequencies")
-        result = measure.phase_margin(f, measure.middlebrook(tv, ti))
-        print(f"pm_{case}_deg = {result['margin']:.4g}")
-        worst[gain] = min(worst.get(gain, 360.0), result["margin"])
+        print(f"pm_{case}_deg = {margin:.4g}")
+        worst[gain] = min(worst.get(gain, 360.0), margin)
 
     # A range with a case that could not be measured prints no margin, so its
     # row fails as not measured instead of passing on the other cases.
@@ -61,6 +68,16 @@ def stability():
             raise measure.MeasureError(f"no loop-gain files for range {gain}")
         if gain not in failed:
             print(f"pm_{gain}_deg = {worst[gain]:.4g}")
+
+
+def core_stability():
+    margins = {case: loop_margin(case) for case in CORE_CASES}
+    unsettled = [case for case, margin in margins.items() if margin is None]
+    if unsettled:
+        raise measure.MeasureError(f"operating point off its baseline in {', '.join(unsettled)}")
+    for case, margin in margins.items():
+        print(f"pm_{case}_deg = {margin:.4g}")
+    print(f"pm_deg = {min(margins.values()):.4g}")
 
 
 def wake():
@@ -74,7 +91,8 @@ def wake():
 
 
 if __name__ == "__main__":
-    benches = {"linearity": linearity, "stability": stability, "wake": wake}
+    benches = {"linearity": linearity, "stability": stability, "core_stability": core_stability,
+               "wake": wake}
     if len(sys.argv) != 2 or sys.argv[1] not in benches:
         sys.exit(f"usage: post.py {{{','.join(benches)}}}")
     try:

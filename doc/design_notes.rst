@@ -191,3 +191,18 @@ stability and supply testbenches stopped with time steps too small. The unit
 and its detector were removed, so the circuit is the one without learning.
 Learning within the wake time needs an anti-windup path that holds the input
 near its operating point while out is at a rail.
+
+13. Operating point of the core testbench at slow_cold
+======================================================
+
+The core stability testbench first took its operating point as the stability
+testbench does, from a 200 us transient with 50 ns steps wherever Newton
+fails. With the extracted core at slow_cold, that transient stopped with a
+time step too small in low gain at 0 nA, and the AC analyses of that case had
+no operating point. The schematic converged with the same settings. The
+extracted core differs from it by its finger devices with their drawn
+junction areas and by its wiring capacitance.
+
+The transient of the core testbench now takes 20 ns steps, and every case
+converges at the three corners (79.1, 73.1 and 84.4 deg of lowest margin at
+tt, slow_cold and fast_hot).

@@ -82,6 +82,71 @@ def test_stability_missing_current_injection_fails(tmp_path):
 
 
 # ------------------------------------------------------------------------------
+# Core stability
+# ------------------------------------------------------------------------------
+CORE_CASES = ("hg_core0", "hg_core10", "lg_core0", "lg_core10")
+
+
+def two_pole_margin():
+    low, high = 1e3, 1e8
+    for _ in range(200):
+        middle = np.sqrt(low * high)
+        low, high = (middle, high) if abs(two_pole(middle)) > 1 else (low, middle)
+    return 180 + np.degrees(np.angle(two_pole(low)))
+
+
+def write_core(folder, worst=None):
+    for name in os.listdir(folder):
+        os.remove(folder / name)
+    for case in CORE_CASES:
+        write_loop(folder, case, two_pole if case == worst else one_pole, 0.35)
+
+
+def test_core_stability_known_answer(tmp_path):
+    write_core(tmp_path)
+    code, figures, _ = run_post(tmp_path, "core_stability")
+    assert code == 0
+    assert abs(figures["pm_deg"] - 90.0) < 0.5
+    assert all(abs(figures[f"pm_{case}_deg"] - 90.0) < 0.5 for case in CORE_CASES)
+
+
+def test_core_stability_worst_case_in_both_orders(tmp_path):
+    for worst in (CORE_CASES[0], CORE_CASES[-1]):
+        write_core(tmp_path, worst)
+        code, figures, _ = run_post(tmp_path, "core_stability")
+        assert code == 0
+        assert abs(figures["pm_deg"] - two_pole_margin()) < 1.0
+        assert figures["pm_deg"] == figures[f"pm_{worst}_deg"]
+        assert figures["pm_deg"] == min(figures[f"pm_{case}_deg"] for case in CORE_CASES)
+
+
+def test_core_stability_missing_case_fails(tmp_path):
+    write_core(tmp_path)
+    os.remove(tmp_path / "loop_lg_core10_ti.txt")
+    code, figures, errors = run_post(tmp_path, "core_stability")
+    assert code != 0
+    assert figures == {}
+    assert "file not found" in errors
+
+
+def test_core_stability_garbled_file_fails(tmp_path):
+    write_core(tmp_path)
+    (tmp_path / "loop_hg_core10_op.txt").write_text(" 1.2000000000e+00  3.5x00000000e-01 \n")
+    code, figures, _ = run_post(tmp_path, "core_stability")
+    assert code != 0
+    assert figures == {}
+
+
+def test_core_stability_unconverged_operating_point_fails(tmp_path):
+    write_core(tmp_path)
+    write_loop(tmp_path, "lg_core0", one_pole, 1.11)
+    code, figures, errors = run_post(tmp_path, "core_stability")
+    assert code != 0
+    assert figures == {}
+    assert "lg_core0" in errors
+
+
+# ------------------------------------------------------------------------------
 # Start-up
 # ------------------------------------------------------------------------------
 def write_wake(folder, t, v):

@@ -15,7 +15,6 @@ the baseline at fast_hot} 1000 40 0 0 0.25 0.25 {}
 T {PMOS cascode} 490 240 0 0 0.25 0.25 {}
 T {load, 7 uA, moderate inversion so two
 PMOS fit under 0.3 V at slow_cold} 1010 240 0 0 0.25 0.25 {}
-T {wire-load estimates} 300 400 0 0 0.35 0.35 {}
 C {devices/iopin.sym} 0 0 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} 0 40 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} 0 80 0 0 {name=p3 lab=in}
@@ -43,12 +42,3 @@ C {devices/lab_pin.sym} 910 300 3 0 {name=l13 lab=y}
 C {devices/lab_pin.sym} 870 270 0 0 {name=l14 lab=vbp}
 C {devices/lab_pin.sym} 910 240 1 0 {name=l15 lab=vdd}
 C {devices/lab_pin.sym} 910 270 0 1 {name=l16 lab=vdd}
-C {devices/capa.sym} 320 490 0 0 {name=Cwire_in value=2f lvs_ignore=true}
-C {devices/lab_pin.sym} 320 460 1 0 {name=l17 lab=in}
-C {devices/lab_pin.sym} 320 520 3 0 {name=l18 lab=vss}
-C {devices/capa.sym} 450 490 0 0 {name=Cwire_out value=3f lvs_ignore=true}
-C {devices/lab_pin.sym} 450 460 1 0 {name=l19 lab=out}
-C {devices/lab_pin.sym} 450 520 3 0 {name=l20 lab=vss}
-C {devices/capa.sym} 580 490 0 0 {name=Cwire_x value=1f lvs_ignore=true}
-C {devices/lab_pin.sym} 580 460 1 0 {name=l21 lab=x}
-C {devices/lab_pin.sym} 580 520 3 0 {name=l22 lab=vss}

@@ -48,7 +48,7 @@ The top-level subcircuit `preamp` has the following ports.
 The following table holds the figures of the sign-off run of 23 December 2026
 (`signoff run signoff/preamp.toml`, its `spec/table.md` and `spec/values.csv`).
 Every figure comes from the schematic netlists with the kit's junction areas
-and estimated wire loads. No layout is drawn yet, and the model's figures do
+and estimated wire loads. No layout was drawn for that run, and the model's figures do
 not exist yet. ENC and power are specified at tt only, and off_current is
 taken at 40 C at each corner. The last four rows are the project's own. Three of
 them are missed and stand in `signoff/pending` with the model row.
@@ -82,6 +82,23 @@ them are missed and stand in `signoff/pending` with the model row.
 The stretch row baseline_sigma (30 mismatch samples at tt) gates nothing. The
 verdict of that run is SIGNOFF OPEN.
 
+The core csa_core is drawn in Magic by `layout/csa_core.tcl` (picture in
+`doc/csa_core_layout.png`), and every whole-circuit testbench simulates its
+extracted netlist. The input device is split into two halves placed mirrored
+about the axis of the NMOS cascode above it. The following table holds the
+figures of `signoff run signoff/csa_core.toml`, whose verdict is SIGNOFF PASS,
+and of the function testbench at tt with the extracted core.
+
+| item | limit | tt | slow_cold | fast_hot | status |
+|---|---|---|---|---|---|
+| DRC, kit KLayout deck | no violation | 0 |  |  | met |
+| LVS against the schematic | match | 4 devices, 7 ports |  |  | met |
+| area | | 223.8 um2 |  |  | |
+| wiring capacitance | | 22.5 fF |  |  | |
+| phase_margin_core (deg) | at least 45 | 79.1 | 73.1 | 84.4 | met |
+| charge_gain_high_typical (mV/ke) | 22.7 to 29.4 | 23.1 |  |  | met |
+| charge_gain_low_typical (mV/ke) | 7.57 to 9.79 | 8.60 |  |  | met |
+
 ## 4. Use
 
 The project needs the `signoff` command of this machine, which runs the
@@ -95,7 +112,9 @@ Two commands do everything on a fresh machine with the PDK under `$PDK_ROOT`:
 | command | what it does |
 |---|---|
 | `make run` | netlists the schematics and simulates the whole amplifier at typical, printing its charge gain, pulse shape and ENC |
-| `make test` | netlists, runs the measurement tests and `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
+| `make test` | netlists, draws the layouts, runs the measurement tests and `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
+| `make layout` | draws the core in Magic into `build/gds/csa_core.gds` |
+| `make pictures` | renders the layout picture in `doc/` with KLayout (`$PYTHON_EXE` must hold the klayout module) |
 
 `bash .ci/run` installs the Python packages that the tests use and runs
 `make test` from a clean build.
@@ -105,10 +124,11 @@ Two commands do everything on a fresh machine with the PDK under `$PDK_ROOT`:
 | folder | contents |
 |---|---|
 | `xschem/` | leaf-cell schematics, netlisted by the Makefile into `build/xschem/` |
+| `layout/` | Magic scripts of the drawn cells, written to `build/gds/` |
 | `spice/` | the hand-written top level |
 | `benches/` | ngspice testbenches and their post-processing |
 | `model/` | measurement code used by the testbenches |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `tests/` | tests of the measurement code, their inputs and planted faults |
-| `tools/` | the xschem netlist rules and the schematic drafting tool |
-| `doc/` | design review and design notes |
+| `tools/` | the xschem netlist and Magic layout rules and the layout picture script |
+| `doc/` | design review, design notes and the layout picture |
