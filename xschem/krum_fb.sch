@@ -37,6 +37,10 @@ C {devices/ipin.sym} 0 320 0 0 {name=p9 lab=lg_n}
 C {devices/ipin.sym} 0 360 0 0 {name=p10 lab=hold}
 C {devices/ipin.sym} 0 400 0 0 {name=p11 lab=hold_n}
 C {devices/ipin.sym} 0 440 0 0 {name=p12 lab=prech}
+C {devices/ipin.sym} 0 480 0 0 {name=p13 lab=acq}
+C {devices/ipin.sym} 0 520 0 0 {name=p14 lab=acq_n}
+C {devices/ipin.sym} 0 560 0 0 {name=p15 lab=on}
+C {devices/ipin.sym} 0 600 0 0 {name=p16 lab=off}
 C {sg13g2_pr/sg13_lv_nmos.sym} 380 100 0 0 {name=Ma1 w=0.3u l=0.2u model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 400 70 1 0 {name=l1 lab=in}
 C {devices/lab_pin.sym} 360 100 0 0 {name=l2 lab=vref}
@@ -158,7 +162,7 @@ C {devices/lab_pin.sym} 360 1760 0 0 {name=l94 lab=hold}
 C {devices/lab_pin.sym} 400 1730 1 0 {name=l95 lab=hnode}
 C {devices/lab_pin.sym} 400 1760 0 1 {name=l96 lab=vdd}
 C {sg13g2_pr/cap_cmim.sym} 940 1760 0 0 {name=Chold w=18.2u l=18.2u model=cap_cmim spiceprefix=X}
-C {devices/lab_pin.sym} 940 1730 1 0 {name=l97 lab=hnode}
+C {devices/lab_pin.sym} 940 1730 1 0 {name=l97 lab=hc}
 C {devices/lab_pin.sym} 940 1790 3 0 {name=l98 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 390 2000 0 0 {name=M4r w=0.15u l=10u model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 410 2030 3 0 {name=l99 lab=nc}
@@ -221,3 +225,127 @@ C {devices/lab_pin.sym} 320 2950 3 0 {name=l144 lab=vss}
 C {devices/capa.sym} 450 2920 0 0 {name=Cwire_hnode value=1f lvs_ignore=true}
 C {devices/lab_pin.sym} 450 2890 1 0 {name=l145 lab=hnode}
 C {devices/lab_pin.sym} 450 2950 3 0 {name=l146 lab=vss}
+T {series rhigh, 0.6 Mohm, puts a zero at 0.3 us into the hold loop} 1200 1650 0 0 0.25 0.25 {}
+C {sg13g2_pr/rhigh.sym} 1200 1760 0 0 {name=Rz w=0.5u l=200u model=rhigh body=vss spiceprefix=X}
+C {devices/lab_pin.sym} 1200 1730 1 0 {name=l201 lab=hnode}
+C {devices/lab_pin.sym} 1200 1790 3 0 {name=l202 lab=hc}
+T {Acquisition boost} 300 3050 0 0 0.35 0.35 {}
+T {ten units in one pair, fingers of the unit pair, vref side returned to out} 300 3070 0 0 0.35 0.35 {}
+T {so that both drains sit where the unit drains do and the boost settles on the unit null} 300 3090 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 380 3180 0 0 {name=Mba w=3u l=0.2u ng=10 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 400 3150 1 0 {name=l203 lab=sense}
+C {devices/lab_pin.sym} 360 3180 0 0 {name=l204 lab=vref}
+C {devices/lab_pin.sym} 400 3210 3 0 {name=l205 lab=tb}
+C {devices/lab_pin.sym} 400 3180 0 1 {name=l206 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 610 3180 0 0 {name=Mbb w=3u l=0.2u ng=10 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 630 3150 1 0 {name=l207 lab=hb}
+C {devices/lab_pin.sym} 590 3180 0 0 {name=l208 lab=sense}
+C {devices/lab_pin.sym} 630 3210 3 0 {name=l209 lab=tb}
+C {devices/lab_pin.sym} 630 3180 0 1 {name=l210 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 830 3180 0 0 {name=Mbs w=0.3u l=0.13u model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 850 3150 1 0 {name=l211 lab=tb}
+C {devices/lab_pin.sym} 810 3180 0 0 {name=l212 lab=on}
+C {devices/lab_pin.sym} 850 3210 3 0 {name=l213 lab=kb}
+C {devices/lab_pin.sym} 850 3180 0 1 {name=l214 lab=vss}
+T {ten tails and ten M6, 2 um fingers as in the units} 960 3150 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1060 3180 0 0 {name=Mbk w=20u l=5u ng=10 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1080 3150 1 0 {name=l215 lab=kb}
+C {devices/lab_pin.sym} 1040 3180 0 0 {name=l216 lab=vbk}
+C {devices/lab_pin.sym} 1080 3210 3 0 {name=l217 lab=vss}
+C {devices/lab_pin.sym} 1080 3180 0 1 {name=l218 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1280 3180 0 0 {name=M6b w=20u l=5u ng=10 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1300 3210 3 0 {name=l219 lab=hb}
+C {devices/lab_pin.sym} 1260 3180 0 0 {name=l220 lab=vbk6}
+C {devices/lab_pin.sym} 1300 3150 1 0 {name=l221 lab=s6b}
+C {devices/lab_pin.sym} 1300 3180 0 1 {name=l222 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 3180 0 0 {name=M6bs w=0.3u l=0.13u model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1520 3210 3 0 {name=l223 lab=s6b}
+C {devices/lab_pin.sym} 1480 3180 0 0 {name=l224 lab=off}
+C {devices/lab_pin.sym} 1520 3150 1 0 {name=l225 lab=vdd}
+C {devices/lab_pin.sym} 1520 3180 0 1 {name=l226 lab=vdd}
+T {boost output steered onto the hold node during acquisition, parked otherwise} 300 3300 0 0 0.35 0.35 {}
+T {transmission gate with half-size dummies, so its release puts almost no charge on the node} 300 3320 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 380 3410 0 0 {name=Msb w=0.3u l=0.13u model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 400 3440 3 0 {name=l227 lab=hnode}
+C {devices/lab_pin.sym} 360 3410 0 0 {name=l228 lab=acq_n}
+C {devices/lab_pin.sym} 400 3380 1 0 {name=l229 lab=hb}
+C {devices/lab_pin.sym} 400 3410 0 1 {name=l230 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 610 3410 0 0 {name=Msbn w=0.3u l=0.13u model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 630 3380 1 0 {name=l231 lab=hb}
+C {devices/lab_pin.sym} 590 3410 0 0 {name=l232 lab=acq}
+C {devices/lab_pin.sym} 630 3440 3 0 {name=l233 lab=hnode}
+C {devices/lab_pin.sym} 630 3410 0 1 {name=l234 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 830 3410 0 0 {name=Msdp w=0.15u l=0.13u model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 850 3440 3 0 {name=l235 lab=hnode}
+C {devices/lab_pin.sym} 810 3410 0 0 {name=l236 lab=acq}
+C {devices/lab_pin.sym} 850 3380 1 0 {name=l237 lab=hnode}
+C {devices/lab_pin.sym} 850 3410 0 1 {name=l238 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1060 3410 0 0 {name=Msdn w=0.15u l=0.13u model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1080 3380 1 0 {name=l239 lab=hnode}
+C {devices/lab_pin.sym} 1040 3410 0 0 {name=l240 lab=acq_n}
+C {devices/lab_pin.sym} 1080 3440 3 0 {name=l241 lab=hnode}
+C {devices/lab_pin.sym} 1080 3410 0 1 {name=l242 lab=vss}
+T {parking node, an M4 replica at two units, near the hold voltage so the switch-on kick is small} 300 3490 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 380 3590 0 0 {name=Mbp w=0.3u l=0.13u model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 400 3620 3 0 {name=l243 lab=kd}
+C {devices/lab_pin.sym} 360 3590 0 0 {name=l244 lab=acq}
+C {devices/lab_pin.sym} 400 3560 1 0 {name=l245 lab=hb}
+C {devices/lab_pin.sym} 400 3590 0 1 {name=l246 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 610 3590 0 0 {name=Mdd w=0.15u l=10u model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 630 3620 3 0 {name=l247 lab=kd}
+C {devices/lab_pin.sym} 590 3590 0 0 {name=l248 lab=kd}
+C {devices/lab_pin.sym} 630 3560 1 0 {name=l249 lab=vdd}
+C {devices/lab_pin.sym} 630 3590 0 1 {name=l250 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 830 3590 0 0 {name=Mds w=4u l=5u ng=2 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 850 3560 1 0 {name=l251 lab=kd}
+C {devices/lab_pin.sym} 810 3590 0 0 {name=l252 lab=vbk}
+C {devices/lab_pin.sym} 850 3620 3 0 {name=l253 lab=ks}
+C {devices/lab_pin.sym} 850 3590 0 1 {name=l254 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1060 3590 0 0 {name=Mdq w=0.15u l=0.13u model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1080 3560 1 0 {name=l255 lab=ks}
+C {devices/lab_pin.sym} 1040 3590 0 0 {name=l256 lab=on}
+C {devices/lab_pin.sym} 1080 3620 3 0 {name=l257 lab=vss}
+C {devices/lab_pin.sym} 1080 3590 0 1 {name=l258 lab=vss}
+T {Feedback clamp, acquisition only} 300 3720 0 0 0.35 0.35 {}
+T {diodes between out and in carry a large leakage error, so in stays near its operating point} 300 3740 0 0 0.25 0.25 {}
+T {and the boost does not wind up; half-size dummy on in} 300 3760 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 380 3850 0 0 {name=Mcu w=0.3u l=0.5u model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 400 3820 1 0 {name=l259 lab=sense}
+C {devices/lab_pin.sym} 360 3850 0 0 {name=l260 lab=sense}
+C {devices/lab_pin.sym} 400 3880 3 0 {name=l261 lab=cu}
+C {devices/lab_pin.sym} 400 3850 0 1 {name=l262 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 610 3850 0 0 {name=Mcus w=0.3u l=0.13u model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 630 3820 1 0 {name=l263 lab=cu}
+C {devices/lab_pin.sym} 590 3850 0 0 {name=l264 lab=acq}
+C {devices/lab_pin.sym} 630 3880 3 0 {name=l265 lab=in}
+C {devices/lab_pin.sym} 630 3850 0 1 {name=l266 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 830 3850 0 0 {name=Mcd w=0.3u l=0.5u model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 850 3820 1 0 {name=l267 lab=in}
+C {devices/lab_pin.sym} 810 3850 0 0 {name=l268 lab=in}
+C {devices/lab_pin.sym} 850 3880 3 0 {name=l269 lab=cd}
+C {devices/lab_pin.sym} 850 3850 0 1 {name=l270 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1060 3850 0 0 {name=Mcds w=0.3u l=0.13u model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1080 3820 1 0 {name=l271 lab=cd}
+C {devices/lab_pin.sym} 1040 3850 0 0 {name=l272 lab=acq}
+C {devices/lab_pin.sym} 1080 3880 3 0 {name=l273 lab=sense}
+C {devices/lab_pin.sym} 1080 3850 0 1 {name=l274 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 3850 0 0 {name=Mcdi w=0.15u l=0.13u model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1300 3820 1 0 {name=l275 lab=in}
+C {devices/lab_pin.sym} 1260 3850 0 0 {name=l276 lab=acq_n}
+C {devices/lab_pin.sym} 1300 3880 3 0 {name=l277 lab=in}
+C {devices/lab_pin.sym} 1300 3850 0 1 {name=l278 lab=vss}
+C {devices/capa.sym} 580 2920 0 0 {name=Cwire_hb value=1f lvs_ignore=true}
+C {devices/lab_pin.sym} 580 2890 1 0 {name=l279 lab=hb}
+C {devices/lab_pin.sym} 580 2950 3 0 {name=l280 lab=vss}
+C {devices/capa.sym} 710 2920 0 0 {name=Cwire_tb value=1f lvs_ignore=true}
+C {devices/lab_pin.sym} 710 2890 1 0 {name=l281 lab=tb}
+C {devices/lab_pin.sym} 710 2950 3 0 {name=l282 lab=vss}
+C {devices/capa.sym} 840 2920 0 0 {name=Cwire_kd value=0.5f lvs_ignore=true}
+C {devices/lab_pin.sym} 840 2890 1 0 {name=l283 lab=kd}
+C {devices/lab_pin.sym} 840 2950 3 0 {name=l284 lab=vss}
+C {devices/capa.sym} 970 2920 0 0 {name=Cwire_cu value=0.5f lvs_ignore=true}
+C {devices/lab_pin.sym} 970 2890 1 0 {name=l285 lab=cu}
+C {devices/lab_pin.sym} 970 2950 3 0 {name=l286 lab=vss}
+C {devices/capa.sym} 1100 2920 0 0 {name=Cwire_cd value=0.5f lvs_ignore=true}
+C {devices/lab_pin.sym} 1100 2890 1 0 {name=l287 lab=cd}
+C {devices/lab_pin.sym} 1100 2950 3 0 {name=l288 lab=vss}
