@@ -11,7 +11,8 @@
 .subckt preamp_open in inc out sense en low_gain low_gain_n ibias vdd vss
 
 * bias, power gate and sequencing
-Xbias  vdd vss ibias en vbp vcp vcn vbk vbk6 vref off on hold hold_n prech prech_n bias_gate
+Xbias  vdd vss ibias en vbp vcp vcn vbk vbk6 vref off on hold hold_n prech prech_n acq acq_n
++      bias_gate
 
 * amplifier
 Xcore  vdd vss inc out vbp vcp vcn csa_core

@@ -37,6 +37,10 @@ self-cascode Vx} 490 4910 0 0 0.25 0.25 {}
 T {twelve pair-size units in series under the replica give Vx near 0.16 V, a} 300 5060 0 0 0.35 0.35 {}
 T {stack of short devices because one long device has too low a threshold} 300 5080 0 0 0.35 0.35 {}
 T {sampled at the end of pre-charge and held on 0.15 pF while gated} 300 5680 0 0 0.35 0.35 {}
+T {acquisition timer, 25 nA into 110 fF up to the inverter threshold} 300 5980 0 0 0.35 0.35 {}
+T {two stacked 1 um fingers, so the leg copies the mirror at half its current} 300 6000 0 0 0.35 0.35 {}
+T {acq_n = NAND(hold_n, end_n), so acq rises only after prech has fallen and} 300 6490 0 0 0.35 0.35 {}
+T {falls with hold_n at gate-off, before either timer resets} 300 6510 0 0 0.35 0.35 {}
 C {devices/iopin.sym} 0 0 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} 0 40 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} 0 80 0 0 {name=p3 lab=ibias}
@@ -53,6 +57,8 @@ C {devices/opin.sym} 0 480 0 0 {name=p13 lab=hold}
 C {devices/opin.sym} 0 520 0 0 {name=p14 lab=hold_n}
 C {devices/opin.sym} 0 560 0 0 {name=p15 lab=prech}
 C {devices/opin.sym} 0 600 0 0 {name=p16 lab=prech_n}
+C {devices/opin.sym} 0 640 0 0 {name=p17 lab=acq}
+C {devices/opin.sym} 0 680 0 0 {name=p18 lab=acq_n}
 C {sg13g2_pr/sg13_lv_pmos.sym} 360 90 0 0 {name=Moffp w=0.3u l=0.13u model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 380 120 3 0 {name=l1 lab=off}
 C {devices/lab_pin.sym} 340 90 0 0 {name=l2 lab=en}
@@ -443,3 +449,61 @@ C {devices/lab_pin.sym} 660 5780 0 1 {name=l302 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1160 5780 0 0 {name=Cr w=10u l=10u model=cap_cmim spiceprefix=X}
 C {devices/lab_pin.sym} 1160 5750 1 0 {name=l303 lab=vref}
 C {devices/lab_pin.sym} 1160 5810 3 0 {name=l304 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 370 6110 0 0 {name=Mas1 w=1u l=2u model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 390 6140 3 0 {name=l309 lab=tacqm}
+C {devices/lab_pin.sym} 350 6110 0 0 {name=l310 lab=pg}
+C {devices/lab_pin.sym} 390 6080 1 0 {name=l311 lab=qs}
+C {devices/lab_pin.sym} 390 6110 0 1 {name=l312 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 570 6110 0 0 {name=Mas2 w=1u l=2u model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 590 6140 3 0 {name=l313 lab=tacq}
+C {devices/lab_pin.sym} 550 6110 0 0 {name=l314 lab=pg}
+C {devices/lab_pin.sym} 590 6080 1 0 {name=l315 lab=tacqm}
+C {devices/lab_pin.sym} 590 6110 0 1 {name=l316 lab=vdd}
+C {sg13g2_pr/cap_cmim.sym} 900 6110 0 0 {name=Ca w=8.4u l=8.4u model=cap_cmim spiceprefix=X}
+C {devices/lab_pin.sym} 900 6080 1 0 {name=l317 lab=tacq}
+C {devices/lab_pin.sym} 900 6140 3 0 {name=l318 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1090 6110 0 0 {name=Marst w=0.3u l=0.13u model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1110 6080 1 0 {name=l319 lab=tacq}
+C {devices/lab_pin.sym} 1070 6110 0 0 {name=l320 lab=off}
+C {devices/lab_pin.sym} 1110 6140 3 0 {name=l321 lab=vss}
+C {devices/lab_pin.sym} 1110 6110 0 1 {name=l322 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1320 6110 0 0 {name=Maenp w=0.3u l=0.13u model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1340 6140 3 0 {name=l323 lab=end_n}
+C {devices/lab_pin.sym} 1300 6110 0 0 {name=l324 lab=tacq}
+C {devices/lab_pin.sym} 1340 6080 1 0 {name=l325 lab=vdd}
+C {devices/lab_pin.sym} 1340 6110 0 1 {name=l326 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 390 6370 0 0 {name=Maenn w=0.15u l=0.13u model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 410 6340 1 0 {name=l327 lab=end_n}
+C {devices/lab_pin.sym} 370 6370 0 0 {name=l328 lab=tacq}
+C {devices/lab_pin.sym} 410 6400 3 0 {name=l329 lab=vss}
+C {devices/lab_pin.sym} 410 6370 0 1 {name=l330 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 370 6620 0 0 {name=Ma1p w=0.3u l=0.13u model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 390 6650 3 0 {name=l331 lab=acq_n}
+C {devices/lab_pin.sym} 350 6620 0 0 {name=l332 lab=hold_n}
+C {devices/lab_pin.sym} 390 6590 1 0 {name=l333 lab=vdd}
+C {devices/lab_pin.sym} 390 6620 0 1 {name=l334 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 590 6620 0 0 {name=Ma2p w=0.3u l=0.13u model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 610 6650 3 0 {name=l335 lab=acq_n}
+C {devices/lab_pin.sym} 570 6620 0 0 {name=l336 lab=end_n}
+C {devices/lab_pin.sym} 610 6590 1 0 {name=l337 lab=vdd}
+C {devices/lab_pin.sym} 610 6620 0 1 {name=l338 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 810 6620 0 0 {name=Ma1n w=0.3u l=0.13u model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 830 6590 1 0 {name=l339 lab=acq_n}
+C {devices/lab_pin.sym} 790 6620 0 0 {name=l340 lab=hold_n}
+C {devices/lab_pin.sym} 830 6650 3 0 {name=l341 lab=a1}
+C {devices/lab_pin.sym} 830 6620 0 1 {name=l342 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1030 6620 0 0 {name=Ma2n w=0.3u l=0.13u model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1050 6590 1 0 {name=l343 lab=a1}
+C {devices/lab_pin.sym} 1010 6620 0 0 {name=l344 lab=end_n}
+C {devices/lab_pin.sym} 1050 6650 3 0 {name=l345 lab=vss}
+C {devices/lab_pin.sym} 1050 6620 0 1 {name=l346 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 370 6880 0 0 {name=Maqp w=0.3u l=0.13u model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 390 6910 3 0 {name=l347 lab=acq}
+C {devices/lab_pin.sym} 350 6880 0 0 {name=l348 lab=acq_n}
+C {devices/lab_pin.sym} 390 6850 1 0 {name=l349 lab=vdd}
+C {devices/lab_pin.sym} 390 6880 0 1 {name=l350 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 590 6880 0 0 {name=Maqn w=0.15u l=0.13u model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 610 6850 1 0 {name=l351 lab=acq}
+C {devices/lab_pin.sym} 570 6880 0 0 {name=l352 lab=acq_n}
+C {devices/lab_pin.sym} 610 6910 3 0 {name=l353 lab=vss}
+C {devices/lab_pin.sym} 610 6880 0 1 {name=l354 lab=vss}
