@@ -15,7 +15,7 @@ Rlg    lg_s lg 1k
 Vlgn   lgn_s 0 {vdd}
 Rlgn   lgn_s lgn 1k
 Xdac   vdd vdd ib dac_mirror
-Xamp   in inc out sense en lg lgn ib vdd 0 preamp_open
+Xamp   in inc out sense acq acqn acq acqn en lg lgn ib vdd 0 preamp_open
 Cd     in 0 100f
 Ileak  in 0 10n
 Cl     out 0 20f

@@ -5,10 +5,12 @@
 * ------------------------------------------------------------------------------
 * Open-loop level
 * ------------------------------------------------------------------------------
-* The core input (inc) and the Krummenacher sense input (sense) are ports of
-* their own, so a stability testbench can break either loop. preamp closes
-* both.
-.subckt preamp_open in inc out sense en low_gain low_gain_n ibias vdd vss
+* The core input (inc), the Krummenacher sense input (sense) and the
+* acquisition controls into krum_fb (acqk, acqk_n) are ports of their own, so
+* a stability testbench can break either loop and hold the acquisition state.
+* preamp closes all of them.
+.subckt preamp_open in inc out sense acq acq_n acqk acqk_n en low_gain low_gain_n
++ ibias vdd vss
 
 * bias, power gate and sequencing
 Xbias  vdd vss ibias en vbp vcp vcn vbk vbk6 vref off on hold hold_n prech prech_n acq acq_n
@@ -17,7 +19,8 @@ Xbias  vdd vss ibias en vbp vcp vcn vbk vbk6 vref off on hold hold_n prech prech
 * amplifier
 Xcore  vdd vss inc out vbp vcp vcn csa_core
 Xrange vdd vss in out low_gain low_gain_n hold hold_n off lg lg_n range_sw
-Xkrum  vdd vss in sense vref vbk vbk6 lg lg_n hold hold_n prech krum_fb
+Xkrum  vdd vss in sense vref vbk vbk6 lg lg_n hold hold_n prech acqk acqk_n on off
++      krum_fb
 
 .ends preamp_open
 
@@ -25,5 +28,6 @@ Xkrum  vdd vss in sense vref vbk vbk6 lg lg_n hold hold_n prech krum_fb
 * Closed loop
 * ------------------------------------------------------------------------------
 .subckt preamp in out en low_gain low_gain_n ibias vdd vss
-Xloop  in in out out en low_gain low_gain_n ibias vdd vss preamp_open
+Xloop  in in out out acq acq_n acq acq_n en low_gain low_gain_n ibias vdd vss
++      preamp_open
 .ends preamp
