@@ -1,68 +1,116 @@
-* wake_cases.sp    First enable, range change while gated, drifted hold node
+* wake_cases.sp    Wake from every held state, baseline and 4000 e at 5 us
 .include $ROOT/spice/preamp.spice
 .include $ROOT/benches/fixture.spice
 
+.param twake=60u qe=1.602e-19/1n
+
 * ------------------------------------------------------------------------------
-* Supply and common pins
+* Supply, pins and enables
 * ------------------------------------------------------------------------------
+* Warm amplifiers run from 2 us, gate off at 40 us and wake at 60 us. First
+* enable amplifiers see their first enable at 60 us, 59 us after the ramp.
 Vdd    vdd 0 pwl(0 0 1u {vdd})
 Xhi    hi pin_driver level={vdd}
 Xlo    lo pin_driver level=0
+Venw   enw_s 0 pwl(0 0 2u 0 2.005u {vdd} 40u {vdd} 40.005u 0 {twake} 0 {twake+5n} {vdd})
+Renw   enw_s enw 1k
+Cenw   enw 0 10f
+Venf   enf_s 0 pwl(0 0 {twake} 0 {twake+5n} {vdd})
+Renf   enf_s enf 1k
+Cenf   enf 0 10f
+
+* range pins switched while gated, at 50 us
+Vup    up_s 0 pwl(0 0 50u 0 50.005u {vdd})
+Rup    up_s up 1k
+Cup    up 0 10f
+Vdn    dn_s 0 pwl(0 0 1u {vdd} 50u {vdd} 50.005u 0)
+Rdn    dn_s dn 1k
+Cdn    dn 0 10f
+
+* 4000 e at 5 us after the wake and at 35 us, when settled
+.subckt hits in
+Iq     in 0 pwl(0 0
++ {twake+5u}  0 {twake+5u+0.1n}  {4000*qe} {twake+5u+1n}  {4000*qe} {twake+5u+1.1n}  0
++ {twake+35u} 0 {twake+35u+0.1n} {4000*qe} {twake+35u+1n} {4000*qe} {twake+35u+1.1n} 0)
+.ends hits
 
 * ------------------------------------------------------------------------------
-* First enable after the supply ramp, at 20 us
+* Cases
 * ------------------------------------------------------------------------------
-Ven1   en1_s 0 pwl(0 0 20u 0 20.005u {vdd})
-Ren1   en1_s en1 1k
-Cen1   en1 0 10f
-Xdac1  vdd vdd ib1 dac_mirror
-Xamp1  in1 out1 en1 lo hi ib1 vdd 0 preamp
-Xdet1  in1 detector ileak=10n
+* first enable, high and low gain, 10 nA
+Xd1    vdd vdd ib1 dac_mirror
+Xa1    in1 out1 enf lo hi ib1 vdd 0 preamp
+Xt1    in1 detector ileak=10n
+Xh1    in1 hits
 Cl1    out1 0 20f
-
-* ------------------------------------------------------------------------------
-* High gain until a gate-off at 40 us, low gain selected while gated, wake at 60 us
-* ------------------------------------------------------------------------------
-Ven2   en2_s 0 pwl(0 0 1u {vdd} 40u {vdd} 40.005u 0 60u 0 60.005u {vdd})
-Ren2   en2_s en2 1k
-Cen2   en2 0 10f
-Vlg2   lg2_s 0 pwl(0 0 50u 0 50.005u {vdd})
-Rlg2   lg2_s lg2 1k
-Clg2  lg2 0 10f
-Vlgn2  lgn2_s 0 pwl(0 0 1u {vdd} 50u {vdd} 50.005u 0)
-Rlgn2  lgn2_s lgn2 1k
-Clgn2  lgn2 0 10f
-Xdac2  vdd vdd ib2 dac_mirror
-Xamp2  in2 out2 en2 lg2 lgn2 ib2 vdd 0 preamp
-Xdet2  in2 detector ileak=10n
+Xd2    vdd vdd ib2 dac_mirror
+Xa2    in2 out2 enf hi lo ib2 vdd 0 preamp
+Xt2    in2 detector ileak=10n
+Xh2    in2 hits
 Cl2    out2 0 20f
 
-* ------------------------------------------------------------------------------
-* Hold node lifted by 0.16 V while gated, as 16 pA of junction leakage would in 5 ms
-* ------------------------------------------------------------------------------
-Ven3   en3_s 0 pwl(0 0 1u {vdd} 40u {vdd} 40.005u 0 90u 0 90.005u {vdd})
-Ren3   en3_s en3 1k
-Cen3   en3 0 10f
-Xdac3  vdd vdd ib3 dac_mirror
-Xamp3  in3 out3 en3 lo hi ib3 vdd 0 preamp
-Xdet3  in3 detector ileak=10n
+* range change while gated, high to low gain at 10 nA, low to high gain at 0 nA
+Xd3    vdd vdd ib3 dac_mirror
+Xa3    in3 out3 enw up dn ib3 vdd 0 preamp
+Xt3    in3 detector ileak=10n
+Xh3    in3 hits
 Cl3    out3 0 20f
-Ilift  0 xamp3.xloop.xkrum.hnode pwl(0 0 45u 0 45.01u 2n 85u 2n 85.01u 0)
+Xd4    vdd vdd ib4 dac_mirror
+Xa4    in4 out4 enw dn up ib4 vdd 0 preamp
+Xt4    in4 detector ileak=0
+Xh4    in4 hits
+Cl4    out4 0 20f
+
+* hold node lifted by 0.16 V while gated, as 16 pA of junction leakage would
+* in 5 ms, and hold node pulled to vdd
+Xd5    vdd vdd ib5 dac_mirror
+Xa5    in5 out5 enw lo hi ib5 vdd 0 preamp
+Xt5    in5 detector ileak=10n
+Xh5    in5 hits
+Cl5    out5 0 20f
+Ilift  0 xa5.xloop.xkrum.hc pwl(0 0 45u 0 45.01u 8n 55u 8n 55.01u 0)
+Xd6    vdd vdd ib6 dac_mirror
+Xa6    in6 out6 enw lo hi ib6 vdd 0 preamp
+Xt6    in6 detector ileak=10n
+Xh6    in6 hits
+Cl6    out6 0 20f
+Vpull  pull_s 0 pwl(0 {vdd} 45u {vdd} 45.01u 0 55u 0 55.01u {vdd})
+XMpull xa6.xloop.xkrum.hc pull_s vdd vdd sg13_lv_pmos w=1u l=0.13u
+
+* warm wakes at 0, 1 and 10 nA, high gain
+Xd7    vdd vdd ib7 dac_mirror
+Xa7    in7 out7 enw lo hi ib7 vdd 0 preamp
+Xt7    in7 detector ileak=0
+Xh7    in7 hits
+Cl7    out7 0 20f
+Xd8    vdd vdd ib8 dac_mirror
+Xa8    in8 out8 enw lo hi ib8 vdd 0 preamp
+Xt8    in8 detector ileak=1n
+Xh8    in8 hits
+Cl8    out8 0 20f
+Xd9    vdd vdd ib9 dac_mirror
+Xa9    in9 out9 enw lo hi ib9 vdd 0 preamp
+Xt9    in9 detector ileak=10n
+Xh9    in9 hits
+Cl9    out9 0 20f
 
 .control
-save v(out1) v(out2) v(out3) v(xamp3.xloop.xkrum.hnode)
-tran 10n 130u
-meas tran first_early avg v(out1) from=24.9u to=24.99u
-meas tran first_settled avg v(out1) from=59u to=60u
-meas tran range_early avg v(out2) from=64.9u to=64.99u
-meas tran range_settled avg v(out2) from=99u to=100u
-meas tran lift_early avg v(out3) from=94.9u to=94.99u
-meas tran lift_settled avg v(out3) from=129u to=130u
-let first = abs(first_early - first_settled) * 1000
-let range = abs(range_early - range_settled) * 1000
-let lift = abs(lift_early - lift_settled) * 1000
-echo "first_enable_error_mv = $&first"
-echo "range_change_error_mv = $&range"
-echo "lifted_hold_error_mv = $&lift"
+save v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7) v(out8) v(out9)
+tran 10n 100u 0 20n
+* A measure that fails keeps these values, which give errors far off limit.
+foreach k 1 2 3 4 5 6 7 8 9
+  let early = -10
+  let settled = 10
+  let peak_early = -10
+  let peak_late = 30
+  meas tran early avg v(out$k) from=64.9u to=64.99u
+  meas tran settled avg v(out$k) from=94.7u to=94.99u
+  meas tran peak_early max v(out$k) from=65u to=66u
+  meas tran peak_late max v(out$k) from=95u to=96u
+  let base_err = abs(early - settled) * 1000
+  let amp_err = abs((peak_early - early) / (peak_late - settled) - 1) * 100
+  echo "baseline_mv_$k = $&base_err"
+  echo "amplitude_pct_$k = $&amp_err"
+end
 .endc
 .end

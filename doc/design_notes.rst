@@ -206,3 +206,48 @@ junction areas and by its wiring capacitance.
 The transient of the core testbench now takes 20 ns steps, and every case
 converges at the three corners (79.1, 73.1 and 84.4 deg of lowest margin at
 tt, slow_cold and fast_hot).
+
+14. Learning the leakage state in an acquisition window
+=======================================================
+
+The wake now has an acquisition window of about 2 us after pre-charge, set by
+a second bias-timed ramp in bias_gate. During the window krum_fb adds an
+integral-only boost and a feedback clamp.
+
+The boost is one pair of ten unit widths (ten 0.3 um fingers of 0.2 um), with
+a tail of ten units and an M6 of ten units, all with the unit's finger
+widths. Its out-side drain is steered onto the hold node, and its vref-side
+drain returns to out, which sits within a few tens of millivolts of the input
+where the unit's own vref-side drain sits. The boost is then an exact
+replica of ten units, so it settles on the null of the normal loop and adds
+no step at the end of the window. Four learning circuits were run on the
+schematic in a development testbench of five amplifiers (warm wakes at 0 and
+10 nA, a range change each way and a lifted hold node) before this one.
+
+- Fingers of 1.5 um in the boost pair and 5 um in its tail and M6 moved its
+  null by 25 mV on out at tt, because the current per width of these devices
+  depends on the finger width. Unit fingers removed the offset.
+- Switching the boost off by cutting its tail and its M6 source dumped the
+  charge of their large common nodes onto the sense node, about 0.5 fC, and
+  the baseline was 7 mV off at 5 us. The boost now runs whenever the pixel is
+  enabled, and only a transmission gate with half-size dummies steers its
+  output between the hold node and a parking node (an M4 replica at two
+  units), so nothing large switches at the end of the window.
+- With the boost alone the hold loop rang at about 0.8 MHz, because its
+  integral time constant at 10 nA (0.18 us) fell below that of the
+  Krummenacher return (0.24 us). A 0.6 Mohm rhigh resistor in series with the
+  hold capacitor adds a zero near 0.3 us, which damps it. A PMOS resistor was
+  tried first and failed at slow_cold, where its gate drive is too small.
+- Without a clamp, a large error at a first enable drove out to a rail and
+  the input to within 0.1 V of vdd, from which the normal loop needed more
+  than 30 us. Diodes between out and in, switched in only during the window,
+  keep the input near its operating point. Their knee moves with the corner
+  (they carry 9 pA at 20 mV at tt, 150 pA at fast_hot and almost nothing at
+  slow_cold), so they bound the error at tt and fast_hot only.
+
+Behind the series resistor the pre-charge clamp cannot pull a hold node at
+vdd down within 0.5 us (the hold_at_vdd case of the wake_cases testbench is
+687 mV off at tt). Moving the clamp and its replica onto the capacitor side
+met that case at tt (3.6 mV), but at fast_hot the clamp then overshot and
+left the hold node 248 mV off, and the first enable did not improve. The
+clamp stays on the M4 gate, and the case stays open.

@@ -8,9 +8,10 @@ Design review of the preamplifier plan
 The plan was reviewed before design work by working concrete cases through it
 at the worst corner. Each finding below gives the failing case, its severity,
 the fix taken and the testbench or run that covers it. Findings DR-1 to DR-11
-come from the first review of the plan, and DR-12 to DR-14 from a second
-reading of the plan and the specification. Where the circuit later departed
-from the plan, the table says so.
+come from the first review of the plan, DR-12 to DR-14 from a second
+reading of the plan and the specification, and DR-15 to DR-19 from the review
+of the acquisition window that was added to the plan later. Where the circuit
+departed from the plan, the table says so.
 
 2. Findings
 ===========
@@ -82,8 +83,7 @@ The following table lists every finding.
        current, so the baseline settles in about 13 us.
      - moderate
      - Treated as a configuration step at first. DR-13 reopens it.
-     - wake_cases bench, range_change_wake row (missed, listed in
-       signoff/pending)
+     - wake_cases bench, range_to_low_gain and range_to_high_gain rows
    * - DR-9
      - A full-scale hit moves the hold node by Q/C_hold and the M4 current
        by 10 to 50 %.
@@ -114,22 +114,20 @@ The following table lists every finding.
        leak towards vdd, where the pre-charge clamp restores it. The node is
        returned to vdd, so it rises with the supply at power-up. An upper
        clamp was tried and removed (design notes, section 4).
-     - wake_cases bench, lifted_hold_wake row (the node lifted by 0.16 V
-       while gated, as 16 pA would in 5 ms). The clamp restores the node to
-       0.8 IK/2, and the remaining 10 nA is learned as in DR-13, so the row
-       is missed and listed. A discharged node is not run, because no path
-       discharges it.
+     - wake_cases bench, lifted_hold and hold_at_vdd rows (the node lifted
+       by 0.16 V while gated, as 16 pA would in 5 ms, and the node pulled
+       to vdd). The clamp restores the node to 0.8 IK/2 and the acquisition
+       window of DR-15 learns the rest. A discharged node is not run,
+       because no path discharges it.
    * - DR-13
      - First enable, and enable after a range change while gated, take 20
        to 30 us because the leakage state has to be learned at IK/2.
      - serious
-     - Not fixed after three attempts. A learning pair rang with the
-       Krummenacher loop (design notes, section 3). A transconductor with a
-       mirror load settled off the null, and three learning units met the
-       range change and the lifted node at tt but learned against unsettled
-       bias lines at a first enable (design notes, section 12).
-     - wake_cases bench, first_enable and range_change_wake rows, both open
-       and listed in signoff/pending
+     - Three attempts failed (design notes, sections 3 and 12). The
+       acquisition window of DR-15 to DR-19 replaces them (design notes,
+       section 14).
+     - wake_cases bench, first_enable_hg, first_enable_lg and the range
+       rows
    * - DR-14
      - The phase-margin bench breaks only the core loop, so the
        Krummenacher loop's own margin is never seen.
@@ -138,3 +136,50 @@ The following table lists every finding.
        input with the core loop closed, at 0 and 10 nA, in each range, and
        the rows take the lowest margin of all breaks.
      - stability bench
+   * - DR-15
+     - A pre-charge preset above the lowest need overwrites every learned
+       state below it, and acquisition is slowest where M4 carries only
+       IK/2 (high gain, 0 nA).
+     - serious
+     - The preset stays at 0.8 IK/2 and pulls the hold capacitor directly.
+       The boost is ten units, so its integral time constant at 0 nA in
+       high gain is near 1.4 us, and the window is about 2 us long.
+     - wake_cases bench, warm_0na, warm_1na and warm_10na rows, and
+       range_to_high_gain (0 nA) at every corner
+   * - DR-16
+     - Switching boost units off refills their common-source nodes through
+       the drains, and about 5.6 fC lands on the hold node.
+     - serious
+     - The boost runs whenever the pixel is enabled. Only a minimum
+       transmission gate with half-size dummies steers its output between
+       the hold node and a parking replica, so no large node switches at the
+       end of the window.
+     - warm wake rows of the wake_cases bench at every corner. The
+       hold-node step across the end of the window has no bench of its own
+       yet (listed in signoff/pending).
+   * - DR-17
+     - A proportional boost of unit copies keeps each unit's source pole
+       while the crossing rises, so the boosted loop has 34 to 40 degrees at
+       slow_cold.
+     - serious
+     - The boost is integral only, one compact pair whose source pole
+       scales with its current, and a 0.6 Mohm resistor in series with the
+       hold capacitor adds a zero near 0.3 us.
+     - Krummenacher stability testbench in the acquisition state, both
+       ranges, 0 and 10 nA (phase_margin_krummenacher)
+   * - DR-18
+     - A one-shot that varies by two ends the window at 5 us, where the
+       boost's mismatch current has not decayed.
+     - serious
+     - The window is a second bias-timed ramp in bias_gate, from the same
+       current and capacitor type as the pre-charge timer.
+     - bias_start bench, acq_end_first and acq_end_wake rows (1.5 to 3.8 us)
+       at every corner. A mismatch run of the wake is not done yet (listed
+       in signoff/pending).
+   * - DR-19
+     - A hit just before the end of the window is integrated at the boosted
+       rate, and out is 8 to 20 mV off at 5 us.
+     - serious
+     - Not fixed. The feedback clamp limits out during the window at tt and
+       fast_hot only, and no freeze of the boost is built.
+     - not run yet (listed in signoff/pending)
