@@ -22,10 +22,10 @@ Il     in 0 {ileak}
 .ends detector
 
 * ------------------------------------------------------------------------------
-* Pin driver, 1 kohm source into 10 fF of pad and wiring
+* Pin driver, 1 kohm source into 100 fF of pad and array wiring
 * ------------------------------------------------------------------------------
 .subckt pin_driver out level=0
 Vpin   src 0 {level}
 Rpin   src out 1k
-Cpin   out 0 10f
+Cpin   out 0 100f
 .ends pin_driver

@@ -96,7 +96,7 @@ Cl9    out9 0 20f
 
 .control
 save v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7) v(out8) v(out9)
-tran 10n 100u 0 20n
+tran 5n 100u
 * A measure that fails keeps these values, which give errors far off limit.
 foreach k 1 2 3 4 5 6 7 8 9
   let early = -10

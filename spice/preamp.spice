@@ -22,6 +22,17 @@ Xrange vdd vss in out low_gain low_gain_n hold hold_n off lg lg_n range_sw
 Xkrum  vdd vss in sense vref vbk vbk6 lg lg_n hold hold_n prech acqk acqk_n on off
 +      krum_fb
 
+* wiring between blocks, about 20 um of control line each
+Cw_acq     acqk     vss 2f
+Cw_acq_n   acqk_n   vss 2f
+Cw_hold    hold     vss 2f
+Cw_hold_n  hold_n   vss 2f
+Cw_prech   prech    vss 2f
+Cw_on      on       vss 2f
+Cw_off     off      vss 2f
+Cw_lg      lg       vss 2f
+Cw_lg_n    lg_n     vss 2f
+
 .ends preamp_open
 
 * ------------------------------------------------------------------------------

@@ -225,8 +225,8 @@ C {devices/lab_pin.sym} 320 2950 3 0 {name=l144 lab=vss}
 C {devices/capa.sym} 450 2920 0 0 {name=Cwire_hnode value=1f lvs_ignore=true}
 C {devices/lab_pin.sym} 450 2890 1 0 {name=l145 lab=hnode}
 C {devices/lab_pin.sym} 450 2950 3 0 {name=l146 lab=vss}
-T {series rhigh, 0.6 Mohm, puts a zero at 0.3 us into the hold loop} 1200 1650 0 0 0.25 0.25 {}
-C {sg13g2_pr/rhigh.sym} 1200 1760 0 0 {name=Rz w=0.5u l=200u model=rhigh body=vss spiceprefix=X}
+T {series rhigh, 0.18 Mohm, puts a zero near 0.1 us into the hold loop} 1200 1650 0 0 0.25 0.25 {}
+C {sg13g2_pr/rhigh.sym} 1200 1760 0 0 {name=Rz w=0.5u l=60u model=rhigh body=vss spiceprefix=X}
 C {devices/lab_pin.sym} 1200 1730 1 0 {name=l201 lab=hnode}
 C {devices/lab_pin.sym} 1200 1790 3 0 {name=l202 lab=hc}
 T {Acquisition boost} 300 3050 0 0 0.35 0.35 {}
@@ -349,3 +349,9 @@ C {devices/lab_pin.sym} 970 2950 3 0 {name=l286 lab=vss}
 C {devices/capa.sym} 1100 2920 0 0 {name=Cwire_cd value=0.5f lvs_ignore=true}
 C {devices/lab_pin.sym} 1100 2890 1 0 {name=l287 lab=cd}
 C {devices/lab_pin.sym} 1100 2950 3 0 {name=l288 lab=vss}
+T {clamp gate held at vdd outside pre-charge, so a rising hold node never turns the clamp on while gated} 1700 1880 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 2000 0 0 {name=Mnu w=0.15u l=0.13u model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1720 2030 3 0 {name=l401 lab=nc}
+C {devices/lab_pin.sym} 1680 2000 0 0 {name=l402 lab=prech}
+C {devices/lab_pin.sym} 1720 1970 1 0 {name=l403 lab=vdd}
+C {devices/lab_pin.sym} 1720 2000 0 1 {name=l404 lab=vdd}
