@@ -191,3 +191,61 @@ stability and supply testbenches stopped with time steps too small. The unit
 and its detector were removed, so the circuit is the one without learning.
 Learning within the wake time needs an anti-windup path that holds the input
 near its operating point while out is at a rail.
+
+13. Bias lines at the first enable
+==================================
+
+At a first enable after a supply ramp the lines start uncharged, and each one
+slews at its own leg current into the gates of its diode. The bias start
+testbench gave, 2.5 us after enable, 99.6 mV on vbk6, 20.7 mV on vref and
+1.4 mV on vbk at tt, and 237, 189 and 19 mV at slow_cold.
+
+vref settles slowly because 25 nA charges 0.15 pF of line capacitance through
+a chain of short devices, so the chain's own capacitance is small. During
+pre-charge a second chain of the same devices, eight times wider and fed with
+eight times the current, is joined to vrr on its own node vb. Its current
+density is that of the main chain, so vb settles at vref and the switch opens
+without a step. vref is now within 0.04 mV at every corner, and a held line
+is not disturbed by more than 0.04 mV at a wake.
+
+vbk6 and vbk cannot be helped in the same way, because their diodes are long
+(5 um) and their own gates dominate the line capacitance. A wider diode at a
+proportionally higher current has the same time constant (0.42 us for an M6
+unit at tt, 0.15 us for a tail unit) and the same slew rate. Three pre-charge
+paths were tried on a testbench of the bias cell with the Krummenacher line
+loads, outside the sign-off:
+
+- A replica of four M6 units against a 6 nA sink from the reference drove a
+  PMOS follower that pulled bk6g down during pre-charge, with a matching NMOS
+  follower on the vbk generator. vbk6 came within 1.9 mV at tt and 0.24 mV at
+  fast_hot, but stayed 104 mV off at slow_cold, where the follower threshold
+  is high and the replica node moves at a few nanoamperes. The wake after a
+  gate-off grew from 0.33 to 0.47 mV at tt.
+- The followers were biased at their threshold while idle and the replicas
+  switched at their drains. The error at tt was 1.75 mV, and 191 mV at
+  slow_cold.
+- The follower current was limited to 0.8 uA so that the replica could stop
+  it before it overshot. The line then reached only 25.6 mV at tt by 2.5 us.
+
+The replica loops were removed. The fault is the ratio of a few nanoamperes in
+the replica to about 0.7 pF on the generator node, and a closed loop that is
+fast enough needs a replica current, and so a gate area, near that of the
+generator. The vbk6 and vbk rows at the first enable stay open.
+
+14. Gated current through the mirror legs
+=========================================
+
+The supply bench gave 45.7 nA gated at fast_hot. A split of the supply pins
+at fast_hot in high gain gave 12.2 nA in bias_gate, 17.0 nA in krum_fb
+(M4 included), 1.7 nA in range_sw and 0.5 nA in csa_core, plus 3.1 nA from
+the bias DAC through the open reference switch. Of the bias_gate share,
+5.1 nA flowed from vcp, which Mcpu pulls to vdd while gated, through the
+vcp leg, and 4.3 nA through the pg leg. The long lv NMOS conducts nanoamperes
+at zero gate voltage at fast_hot, so clamping rd to vss did not help (it added
+0.4 nA).
+
+The vcp leg now has a minimum-length transmission gate at its drain, driven
+by on and off, which removes 4.5 nA from the gated current of an amplifier
+in high gain at fast_hot. The same gate in the pg leg removed 1.3 nA more,
+but it delayed the PMOS distribution at wake and lengthened pre-charge from
+0.52 to 0.70 us at fast_hot, so it was left out.

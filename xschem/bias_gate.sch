@@ -41,6 +41,10 @@ T {acquisition timer, 25 nA into 110 fF up to the inverter threshold} 300 5980 0
 T {two stacked 1 um fingers, so the leg copies the mirror at half its current} 300 6000 0 0 0.35 0.35 {}
 T {acq_n = NAND(hold_n, end_n), so acq rises only after prech has fallen and} 300 6490 0 0 0.35 0.35 {}
 T {falls with hold_n at gate-off, before either timer resets} 300 6510 0 0 0.35 0.35 {}
+T {vref pre-charge, eight more replica chains at eight times the current, so} 300 7000 0 0 0.35 0.35 {}
+T {vb settles at vref itself and leaves vrr without a step when pre-charge ends} 300 7020 0 0 0.35 0.35 {}
+T {vcp leg cut while gated, because the long lv NMOS still conducts} 300 7950 0 0 0.35 0.35 {}
+T {nanoamperes at zero gate voltage at fast_hot, with vcp pulled to vdd by Mcpu} 300 7970 0 0 0.35 0.35 {}
 C {devices/iopin.sym} 0 0 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} 0 40 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} 0 80 0 0 {name=p3 lab=ibias}
@@ -208,7 +212,7 @@ C {devices/lab_pin.sym} 740 1860 0 0 {name=l112 lab=rd}
 C {devices/lab_pin.sym} 780 1890 3 0 {name=l113 lab=vss}
 C {devices/lab_pin.sym} 780 1860 0 1 {name=l114 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 960 1860 0 0 {name=Mlcc w=10u l=4u ng=10 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 980 1830 1 0 {name=l115 lab=vcp}
+C {devices/lab_pin.sym} 980 1830 1 0 {name=l115 lab=lcs}
 C {devices/lab_pin.sym} 940 1860 0 0 {name=l116 lab=rt}
 C {devices/lab_pin.sym} 980 1890 3 0 {name=l117 lab=lc}
 C {devices/lab_pin.sym} 980 1860 0 1 {name=l118 lab=vss}
@@ -507,3 +511,93 @@ C {devices/lab_pin.sym} 610 6850 1 0 {name=l351 lab=acq}
 C {devices/lab_pin.sym} 570 6880 0 0 {name=l352 lab=acq_n}
 C {devices/lab_pin.sym} 610 6910 3 0 {name=l353 lab=vss}
 C {devices/lab_pin.sym} 610 6880 0 1 {name=l354 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 370 7130 0 0 {name=Mqrs w=0.5u l=0.13u model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 390 7160 3 0 {name=l355 lab=vrs}
+C {devices/lab_pin.sym} 350 7130 0 0 {name=l356 lab=prech_n}
+C {devices/lab_pin.sym} 390 7100 1 0 {name=l357 lab=qs}
+C {devices/lab_pin.sym} 390 7130 0 1 {name=l358 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 590 7130 0 0 {name=Mqrb w=4u l=2u ng=8 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 610 7160 3 0 {name=l359 lab=vb}
+C {devices/lab_pin.sym} 570 7130 0 0 {name=l360 lab=pg}
+C {devices/lab_pin.sym} 610 7100 1 0 {name=l361 lab=vrs}
+C {devices/lab_pin.sym} 610 7130 0 1 {name=l362 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 810 7130 0 0 {name=Mvbs w=0.3u l=0.13u model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 830 7100 1 0 {name=l363 lab=vrr}
+C {devices/lab_pin.sym} 790 7130 0 0 {name=l364 lab=prech}
+C {devices/lab_pin.sym} 830 7160 3 0 {name=l365 lab=vb}
+C {devices/lab_pin.sym} 830 7130 0 1 {name=l366 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1030 7130 0 0 {name=Mrpb w=24u l=0.2u ng=16 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1050 7100 1 0 {name=l367 lab=vb}
+C {devices/lab_pin.sym} 1010 7130 0 0 {name=l368 lab=vb}
+C {devices/lab_pin.sym} 1050 7160 3 0 {name=l369 lab=vxb}
+C {devices/lab_pin.sym} 1050 7130 0 1 {name=l370 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 370 7390 0 0 {name=Mrxb1 w=2.4u l=0.2u ng=8 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 390 7360 1 0 {name=l371 lab=vxb}
+C {devices/lab_pin.sym} 350 7390 0 0 {name=l372 lab=vb}
+C {devices/lab_pin.sym} 390 7420 3 0 {name=l373 lab=xb1}
+C {devices/lab_pin.sym} 390 7390 0 1 {name=l374 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 590 7390 0 0 {name=Mrxb2 w=2.4u l=0.2u ng=8 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 610 7360 1 0 {name=l375 lab=xb1}
+C {devices/lab_pin.sym} 570 7390 0 0 {name=l376 lab=vb}
+C {devices/lab_pin.sym} 610 7420 3 0 {name=l377 lab=xb2}
+C {devices/lab_pin.sym} 610 7390 0 1 {name=l378 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 810 7390 0 0 {name=Mrxb3 w=2.4u l=0.2u ng=8 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 830 7360 1 0 {name=l379 lab=xb2}
+C {devices/lab_pin.sym} 790 7390 0 0 {name=l380 lab=vb}
+C {devices/lab_pin.sym} 830 7420 3 0 {name=l381 lab=xb3}
+C {devices/lab_pin.sym} 830 7390 0 1 {name=l382 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1030 7390 0 0 {name=Mrxb4 w=2.4u l=0.2u ng=8 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1050 7360 1 0 {name=l383 lab=xb3}
+C {devices/lab_pin.sym} 1010 7390 0 0 {name=l384 lab=vb}
+C {devices/lab_pin.sym} 1050 7420 3 0 {name=l385 lab=xb4}
+C {devices/lab_pin.sym} 1050 7390 0 1 {name=l386 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1250 7390 0 0 {name=Mrxb5 w=2.4u l=0.2u ng=8 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1270 7360 1 0 {name=l387 lab=xb4}
+C {devices/lab_pin.sym} 1230 7390 0 0 {name=l388 lab=vb}
+C {devices/lab_pin.sym} 1270 7420 3 0 {name=l389 lab=xb5}
+C {devices/lab_pin.sym} 1270 7390 0 1 {name=l390 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1470 7390 0 0 {name=Mrxb6 w=2.4u l=0.2u ng=8 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1490 7360 1 0 {name=l391 lab=xb5}
+C {devices/lab_pin.sym} 1450 7390 0 0 {name=l392 lab=vb}
+C {devices/lab_pin.sym} 1490 7420 3 0 {name=l393 lab=xb6}
+C {devices/lab_pin.sym} 1490 7390 0 1 {name=l394 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 370 7650 0 0 {name=Mrxb7 w=2.4u l=0.2u ng=8 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 390 7620 1 0 {name=l395 lab=xb6}
+C {devices/lab_pin.sym} 350 7650 0 0 {name=l396 lab=vb}
+C {devices/lab_pin.sym} 390 7680 3 0 {name=l397 lab=xb7}
+C {devices/lab_pin.sym} 390 7650 0 1 {name=l398 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 590 7650 0 0 {name=Mrxb8 w=2.4u l=0.2u ng=8 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 610 7620 1 0 {name=l399 lab=xb7}
+C {devices/lab_pin.sym} 570 7650 0 0 {name=l400 lab=vb}
+C {devices/lab_pin.sym} 610 7680 3 0 {name=l401 lab=xb8}
+C {devices/lab_pin.sym} 610 7650 0 1 {name=l402 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 810 7650 0 0 {name=Mrxb9 w=2.4u l=0.2u ng=8 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 830 7620 1 0 {name=l403 lab=xb8}
+C {devices/lab_pin.sym} 790 7650 0 0 {name=l404 lab=vb}
+C {devices/lab_pin.sym} 830 7680 3 0 {name=l405 lab=xb9}
+C {devices/lab_pin.sym} 830 7650 0 1 {name=l406 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1030 7650 0 0 {name=Mrxb10 w=2.4u l=0.2u ng=8 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1050 7620 1 0 {name=l407 lab=xb9}
+C {devices/lab_pin.sym} 1010 7650 0 0 {name=l408 lab=vb}
+C {devices/lab_pin.sym} 1050 7680 3 0 {name=l409 lab=xb10}
+C {devices/lab_pin.sym} 1050 7650 0 1 {name=l410 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1250 7650 0 0 {name=Mrxb11 w=2.4u l=0.2u ng=8 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1270 7620 1 0 {name=l411 lab=xb10}
+C {devices/lab_pin.sym} 1230 7650 0 0 {name=l412 lab=vb}
+C {devices/lab_pin.sym} 1270 7680 3 0 {name=l413 lab=xb11}
+C {devices/lab_pin.sym} 1270 7650 0 1 {name=l414 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1470 7650 0 0 {name=Mrxb12 w=2.4u l=0.2u ng=8 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1490 7620 1 0 {name=l415 lab=xb11}
+C {devices/lab_pin.sym} 1450 7650 0 0 {name=l416 lab=vb}
+C {devices/lab_pin.sym} 1490 7680 3 0 {name=l417 lab=vss}
+C {devices/lab_pin.sym} 1490 7650 0 1 {name=l418 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 370 8080 0 0 {name=Mlcsn w=1u l=0.13u model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 390 8050 1 0 {name=l419 lab=vcp}
+C {devices/lab_pin.sym} 350 8080 0 0 {name=l420 lab=on}
+C {devices/lab_pin.sym} 390 8110 3 0 {name=l421 lab=lcs}
+C {devices/lab_pin.sym} 390 8080 0 1 {name=l422 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 590 8080 0 0 {name=Mlcsp w=1u l=0.13u model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 610 8110 3 0 {name=l423 lab=lcs}
+C {devices/lab_pin.sym} 570 8080 0 0 {name=l424 lab=off}
+C {devices/lab_pin.sym} 610 8050 1 0 {name=l425 lab=vcp}
+C {devices/lab_pin.sym} 610 8080 0 1 {name=l426 lab=vdd}
