@@ -232,6 +232,11 @@ the replica to about 0.7 pF on the generator node, and a closed loop that is
 fast enough needs a replica current, and so a gate area, near that of the
 generator. The vbk6 and vbk rows at the first enable stay open.
 
+At the corner crossings the wake after a 50 us gate-off leaves vbk6 0.43 mV
+off at ff, 1.08 V, 40 C and 0.55 mV off at ss, 1.32 V, 40 C, against
+0.39 mV at fast_hot. The step comes from the vbk6 generator, whose diode gate
+floats apart from the held line while gated and is joined to it at wake.
+
 14. Gated current through the mirror legs
 =========================================
 
@@ -248,4 +253,6 @@ The vcp leg now has a minimum-length transmission gate at its drain, driven
 by on and off, which removes 4.5 nA from the gated current of an amplifier
 in high gain at fast_hot. The same gate in the pg leg removed 1.3 nA more,
 but it delayed the PMOS distribution at wake and lengthened pre-charge from
-0.52 to 0.70 us at fast_hot, so it was left out.
+0.52 to 0.70 us at fast_hot, so it was left out. The supply bench now gives
+41.4 nA gated at fast_hot, short of the 25 nA budget, and the rest of the
+bias_gate share is spread over the pg leg, the logic and the reference switch.

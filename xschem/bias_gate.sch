@@ -39,7 +39,7 @@ T {stack of short devices because one long device has too low a threshold} 300 5
 T {sampled at the end of pre-charge and held on 0.15 pF while gated} 300 5680 0 0 0.35 0.35 {}
 T {acquisition timer, 25 nA into 110 fF up to the inverter threshold} 300 5980 0 0 0.35 0.35 {}
 T {two stacked 1 um fingers, so the leg copies the mirror at half its current} 300 6000 0 0 0.35 0.35 {}
-T {acq_n = NAND(hold_n, end_n), so acq rises only after prech has fallen and} 300 6490 0 0 0.35 0.35 {}
+T {acq_n = NAND(hold_n, end_n, prech_n), so acq rises only after prech has fallen and} 300 6490 0 0 0.35 0.35 {}
 T {falls with hold_n at gate-off, before either timer resets} 300 6510 0 0 0.35 0.35 {}
 T {vref pre-charge, eight more replica chains at eight times the current, so} 300 7000 0 0 0.35 0.35 {}
 T {vb settles at vref itself and leaves vrr without a step when pre-charge ends} 300 7020 0 0 0.35 0.35 {}
@@ -499,7 +499,7 @@ C {devices/lab_pin.sym} 830 6620 0 1 {name=l342 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1030 6620 0 0 {name=Ma2n w=0.3u l=0.13u model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1050 6590 1 0 {name=l343 lab=a1}
 C {devices/lab_pin.sym} 1010 6620 0 0 {name=l344 lab=end_n}
-C {devices/lab_pin.sym} 1050 6650 3 0 {name=l345 lab=vss}
+C {devices/lab_pin.sym} 1050 6650 3 0 {name=l345 lab=a2}
 C {devices/lab_pin.sym} 1050 6620 0 1 {name=l346 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 370 6880 0 0 {name=Maqp w=0.3u l=0.13u model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 390 6910 3 0 {name=l347 lab=acq}
@@ -601,3 +601,13 @@ C {devices/lab_pin.sym} 610 8110 3 0 {name=l423 lab=lcs}
 C {devices/lab_pin.sym} 570 8080 0 0 {name=l424 lab=off}
 C {devices/lab_pin.sym} 610 8050 1 0 {name=l425 lab=vcp}
 C {devices/lab_pin.sym} 610 8080 0 1 {name=l426 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1250 6620 0 0 {name=Ma3p w=0.3u l=0.13u model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1270 6650 3 0 {name=l423 lab=acq_n}
+C {devices/lab_pin.sym} 1230 6620 0 0 {name=l424 lab=prech_n}
+C {devices/lab_pin.sym} 1270 6590 1 0 {name=l425 lab=vdd}
+C {devices/lab_pin.sym} 1270 6620 0 1 {name=l426 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1470 6620 0 0 {name=Ma3n w=0.3u l=0.13u model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1490 6590 1 0 {name=l427 lab=a2}
+C {devices/lab_pin.sym} 1450 6620 0 0 {name=l428 lab=prech_n}
+C {devices/lab_pin.sym} 1490 6650 3 0 {name=l429 lab=vss}
+C {devices/lab_pin.sym} 1490 6620 0 1 {name=l430 lab=vss}
