@@ -36,19 +36,19 @@ Cl2    out2 0 20f
 * Errors are taken 2.5 us after each enable edge against the last 2 us of the
 * run, when both amplifiers have been enabled for 40 us or more.
 .control
-save v(xamp1.xloop.prech) v(xamp1.xloop.acq) v(xamp1.xloop.acq_n) v(xamp2.xloop.prech) v(xamp2.xloop.acq) v(xamp1.xloop.vbk) v(xamp1.xloop.vbk6) v(xamp1.xloop.vref) v(xamp2.xloop.vbk) v(xamp2.xloop.vbk6) v(xamp2.xloop.vref) v(vdd)
+save v(xamp1.xloop.prech) v(xamp1.acq) v(xamp1.acq_n) v(xamp2.xloop.prech) v(xamp2.acq) v(xamp1.xloop.vbk) v(xamp1.xloop.vbk6) v(xamp1.xloop.vref) v(xamp2.xloop.vbk) v(xamp2.xloop.vbk6) v(xamp2.xloop.vref) v(vdd)
 tran 5n 122u
 
 * sequencer edges
 let half = v(vdd)[length(v(vdd)) - 1] / 2
 meas tran first_prech_fall when v(xamp1.xloop.prech)=$&half fall=1 from=20u
-meas tran first_acq_rise when v(xamp1.xloop.acq)=$&half rise=1 from=20u
-meas tran first_acq_fall when v(xamp1.xloop.acq)=$&half fall=1 from=20u
+meas tran first_acq_rise when v(xamp1.acq)=$&half rise=1 from=20u
+meas tran first_acq_fall when v(xamp1.acq)=$&half fall=1 from=20u
 meas tran warm_prech_fall when v(xamp2.xloop.prech)=$&half fall=1 from=80u
-meas tran warm_acq_rise when v(xamp2.xloop.acq)=$&half rise=1 from=80u
-meas tran warm_acq_fall when v(xamp2.xloop.acq)=$&half fall=1 from=80u
-meas tran first_acq_max max v(xamp1.xloop.acq) from=10u to=20.4u
-meas tran warm_acq_max max v(xamp2.xloop.acq) from=30.05u to=80.4u
+meas tran warm_acq_rise when v(xamp2.acq)=$&half rise=1 from=80u
+meas tran warm_acq_fall when v(xamp2.acq)=$&half fall=1 from=80u
+meas tran first_acq_max max v(xamp1.acq) from=10u to=20.4u
+meas tran warm_acq_max max v(xamp2.acq) from=30.05u to=80.4u
 let prech_end = (first_prech_fall - 20e-6) * 1e6
 let acq_start = (first_acq_rise - 20e-6) * 1e6
 let acq_end = (first_acq_fall - 20e-6) * 1e6
@@ -91,6 +91,6 @@ let warm_vref_error = abs(warm_vref_early - warm_vref_settled) * 1000
 echo "warm_vbk_error_mv = $&warm_vbk_error"
 echo "warm_vbk6_error_mv = $&warm_vbk6_error"
 echo "warm_vref_error_mv = $&warm_vref_error"
-wrdata bias_start.txt v(xamp1.xloop.vbk) v(xamp1.xloop.vbk6) v(xamp1.xloop.vref) v(xamp2.xloop.vbk) v(xamp2.xloop.vbk6) v(xamp2.xloop.vref) v(xamp1.xloop.prech) v(xamp1.xloop.acq)
+wrdata bias_start.txt v(xamp1.xloop.vbk) v(xamp1.xloop.vbk6) v(xamp1.xloop.vref) v(xamp2.xloop.vbk) v(xamp2.xloop.vbk6) v(xamp2.xloop.vref) v(xamp1.xloop.prech) v(xamp1.acq)
 .endc
 .end
