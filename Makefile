@@ -11,7 +11,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 DRAWN    := csa_core krum_fb
 LVS      := $(DRAWN:%=build/lvs/%.spice)
-LAID     := csa_core
+LAID     := csa_core krum_fb
 GDS      := $(LAID:%=build/gds/%.gds)
 PICTURES := $(LAID:%=doc/%_layout.png)
 
