@@ -17,6 +17,8 @@ GATE_AT = 60e-6
 BASELINE_RANGE = (0.15, 0.8)
 SETTLED_FROM, SETTLED_TO = 140e-6, 144.9e-6
 CORE_CASES = ("hg_core0", "hg_core10", "lg_core0", "lg_core10")
+KRUM_CASES = tuple(f"{gain}_{state}{leak}" for state in ("krum", "acq") for gain in ("hg", "lg") for leak in (0, 10))
+BOOST_CLOSED = 0.01
 
 
 def path(name):
@@ -70,14 +72,30 @@ def stability():
             print(f"pm_{gain}_deg = {worst[gain]:.4g}")
 
 
-def core_stability():
-    margins = {case: loop_margin(case) for case in CORE_CASES}
+def lowest_margin(cases):
+    margins = {case: loop_margin(case) for case in cases}
     unsettled = [case for case, margin in margins.items() if margin is None]
     if unsettled:
         raise measure.MeasureError(f"operating point off its baseline in {', '.join(unsettled)}")
     for case, margin in margins.items():
         print(f"pm_{case}_deg = {margin:.4g}")
     print(f"pm_deg = {min(margins.values()):.4g}")
+
+
+def core_stability():
+    lowest_margin(CORE_CASES)
+
+
+def krummenacher_stability():
+    # In the acquisition state the boost must conduct, so hb and the hold node
+    # are joined through the closed bus switch.
+    for case in KRUM_CASES:
+        if "_acq" in case:
+            _, step = measure.read_real(path(f"loop_{case}_boost.txt"))
+            if not abs(step[-1]) < BOOST_CLOSED:
+                raise measure.MeasureError(f"loop_{case}: hb is {step[-1] * 1e3:.1f} mV off the hold node, "
+                                           "so the boost switch is open")
+    lowest_margin(KRUM_CASES)
 
 
 def wake():
@@ -92,7 +110,7 @@ def wake():
 
 if __name__ == "__main__":
     benches = {"linearity": linearity, "stability": stability, "core_stability": core_stability,
-               "wake": wake}
+               "krummenacher_stability": krummenacher_stability, "wake": wake}
     if len(sys.argv) != 2 or sys.argv[1] not in benches:
         sys.exit(f"usage: post.py {{{','.join(benches)}}}")
     try:

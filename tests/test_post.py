@@ -147,6 +147,63 @@ def test_core_stability_unconverged_operating_point_fails(tmp_path):
 
 
 # ------------------------------------------------------------------------------
+# Krummenacher stability
+# ------------------------------------------------------------------------------
+KRUM_CASES = tuple(f"{gain}_{state}{leak}" for state in ("krum", "acq") for gain in ("hg", "lg") for leak in (0, 10))
+
+
+def write_krum(folder, worst=None, boost_volts=0.0):
+    for name in os.listdir(folder):
+        os.remove(folder / name)
+    for case in KRUM_CASES:
+        write_loop(folder, case, two_pole if case == worst else one_pole, 0.35)
+        if "_acq" in case:
+            (folder / f"loop_{case}_boost.txt").write_text(f" 1.2000000000e+00  {boost_volts:.10e} \n")
+
+
+def test_krummenacher_stability_known_answer(tmp_path):
+    write_krum(tmp_path)
+    code, figures, _ = run_post(tmp_path, "krummenacher_stability")
+    assert code == 0
+    assert abs(figures["pm_deg"] - 90.0) < 0.5
+    assert all(abs(figures[f"pm_{case}_deg"] - 90.0) < 0.5 for case in KRUM_CASES)
+
+
+def test_krummenacher_stability_worst_case_in_both_orders(tmp_path):
+    for worst in (KRUM_CASES[0], KRUM_CASES[-1]):
+        write_krum(tmp_path, worst)
+        code, figures, _ = run_post(tmp_path, "krummenacher_stability")
+        assert code == 0
+        assert abs(figures["pm_deg"] - two_pole_margin()) < 1.0
+        assert figures["pm_deg"] == figures[f"pm_{worst}_deg"]
+
+
+def test_krummenacher_stability_missing_case_fails(tmp_path):
+    write_krum(tmp_path)
+    os.remove(tmp_path / "loop_lg_acq10_tv.txt")
+    code, figures, errors = run_post(tmp_path, "krummenacher_stability")
+    assert code != 0
+    assert figures == {}
+    assert "file not found" in errors
+
+
+def test_krummenacher_stability_garbled_file_fails(tmp_path):
+    write_krum(tmp_path)
+    (tmp_path / "loop_hg_acq0_boost.txt").write_text(" 1.2000000000e+00  0.0x0 \n")
+    code, figures, _ = run_post(tmp_path, "krummenacher_stability")
+    assert code != 0
+    assert figures == {}
+
+
+def test_krummenacher_stability_open_boost_fails(tmp_path):
+    write_krum(tmp_path, boost_volts=0.2)
+    code, figures, errors = run_post(tmp_path, "krummenacher_stability")
+    assert code != 0
+    assert figures == {}
+    assert "boost switch is open" in errors
+
+
+# ------------------------------------------------------------------------------
 # Start-up
 # ------------------------------------------------------------------------------
 def write_wake(folder, t, v):

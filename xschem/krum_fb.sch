@@ -24,7 +24,6 @@ T {Sense-node keeper} 300 2350 0 0 0.35 0.35 {}
 T {While held, hs sits on an M4 replica at 10 nA, so closing the hold switch} 300 2370 0 0 0.35 0.35 {}
 T {shares almost no charge with the held node.} 300 2390 0 0 0.35 0.35 {}
 T {keeper sink on only in pre-charge, when the sense node must be set} 300 2600 0 0 0.35 0.35 {}
-T {wire-load estimates} 300 2810 0 0 0.35 0.35 {}
 C {devices/iopin.sym} 0 0 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} 0 40 0 0 {name=p2 lab=vss}
 C {devices/iopin.sym} 0 80 0 0 {name=p3 lab=in}
@@ -219,12 +218,6 @@ C {devices/lab_pin.sym} 650 2710 3 0 {name=l139 lab=kr}
 C {devices/lab_pin.sym} 610 2680 0 0 {name=l140 lab=hold_n}
 C {devices/lab_pin.sym} 650 2650 1 0 {name=l141 lab=hs}
 C {devices/lab_pin.sym} 650 2680 0 1 {name=l142 lab=vdd}
-C {devices/capa.sym} 320 2920 0 0 {name=Cwire_hs value=2f lvs_ignore=true}
-C {devices/lab_pin.sym} 320 2890 1 0 {name=l143 lab=hs}
-C {devices/lab_pin.sym} 320 2950 3 0 {name=l144 lab=vss}
-C {devices/capa.sym} 450 2920 0 0 {name=Cwire_hnode value=1f lvs_ignore=true}
-C {devices/lab_pin.sym} 450 2890 1 0 {name=l145 lab=hnode}
-C {devices/lab_pin.sym} 450 2950 3 0 {name=l146 lab=vss}
 T {series rhigh, 0.6 Mohm, puts a zero at 0.3 us into the hold loop} 1200 1650 0 0 0.25 0.25 {}
 C {sg13g2_pr/rhigh.sym} 1200 1760 0 0 {name=Rz w=0.5u l=200u model=rhigh body=vss spiceprefix=X}
 C {devices/lab_pin.sym} 1200 1730 1 0 {name=l201 lab=hnode}
@@ -334,18 +327,3 @@ C {devices/lab_pin.sym} 1300 3820 1 0 {name=l275 lab=in}
 C {devices/lab_pin.sym} 1260 3850 0 0 {name=l276 lab=acq_n}
 C {devices/lab_pin.sym} 1300 3880 3 0 {name=l277 lab=in}
 C {devices/lab_pin.sym} 1300 3850 0 1 {name=l278 lab=vss}
-C {devices/capa.sym} 580 2920 0 0 {name=Cwire_hb value=1f lvs_ignore=true}
-C {devices/lab_pin.sym} 580 2890 1 0 {name=l279 lab=hb}
-C {devices/lab_pin.sym} 580 2950 3 0 {name=l280 lab=vss}
-C {devices/capa.sym} 710 2920 0 0 {name=Cwire_tb value=1f lvs_ignore=true}
-C {devices/lab_pin.sym} 710 2890 1 0 {name=l281 lab=tb}
-C {devices/lab_pin.sym} 710 2950 3 0 {name=l282 lab=vss}
-C {devices/capa.sym} 840 2920 0 0 {name=Cwire_kd value=0.5f lvs_ignore=true}
-C {devices/lab_pin.sym} 840 2890 1 0 {name=l283 lab=kd}
-C {devices/lab_pin.sym} 840 2950 3 0 {name=l284 lab=vss}
-C {devices/capa.sym} 970 2920 0 0 {name=Cwire_cu value=0.5f lvs_ignore=true}
-C {devices/lab_pin.sym} 970 2890 1 0 {name=l285 lab=cu}
-C {devices/lab_pin.sym} 970 2950 3 0 {name=l286 lab=vss}
-C {devices/capa.sym} 1100 2920 0 0 {name=Cwire_cd value=0.5f lvs_ignore=true}
-C {devices/lab_pin.sym} 1100 2890 1 0 {name=l287 lab=cd}
-C {devices/lab_pin.sym} 1100 2950 3 0 {name=l288 lab=vss}
