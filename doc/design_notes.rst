@@ -206,3 +206,26 @@ junction areas and by its wiring capacitance.
 The transient of the core testbench now takes 20 ns steps, and every case
 converges at the three corners (79.1, 73.1 and 84.4 deg of lowest margin at
 tt, slow_cold and fast_hot).
+
+14. Contact bar of the narrow long PMOS in the Krummenacher cell
+================================================================
+
+The first GDS of krum_fb failed Metal1 spacing (M1.b) at M4 and its three
+replicas (0.15 x 10 um PMOS). For a device this narrow and long, the kit's
+Magic generator draws the gate contact bar across the whole gate, 0.145 um
+from the ends of the source and drain strips, and its contacts stop well
+short of the bar's ends. Shortening the contact coverage did not shorten the
+bar.
+
+The layout script now erases the two ends of the bar, clear of its contacts,
+and takes the gate up through a via in the middle of the bar. The cell then
+had no DRC errors in the kit's KLayout deck.
+
+15. Nets shared by device rows of the Krummenacher cell
+=======================================================
+
+The first extraction of krum_fb matched no net of the M6b source (s6b), of
+the units' M6 sources or of the low-gain switches. Every row of krum_fb is
+routed in its own channel, and the script joined the channels only for a
+hand-written list of nets, which missed s6b, kb, c1 and c2. The list of nets
+that climb between channels is now derived from the rows themselves.
