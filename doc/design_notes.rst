@@ -229,3 +229,22 @@ the units' M6 sources or of the low-gain switches. Every row of krum_fb is
 routed in its own channel, and the script joined the channels only for a
 hand-written list of nets, which missed s6b, kb, c1 and c2. The list of nets
 that climb between channels is now derived from the rows themselves.
+
+16. Krummenacher margin in the acquisition state, extracted
+===========================================================
+
+The Krummenacher stability testbench was run on the extracted krum_fb at the
+three corners. The active state held 63 deg or more at every corner. The
+acquisition state gave 54.3 deg at tt but 42.2 deg at slow_cold (high gain,
+10 nA), below the 45 deg limit. At fast_hot the four acquisition cases gave
+no margin: the current-injection ratio at the sense input was negative from
+100 Hz down to 1 mHz while the voltage ratio was positive, so the return
+ratio read -180 deg at low frequency. In the acquisition state the feedback
+clamp (Mcu, Mcd) joins sense to the input, which makes the break at sense
+bilateral at DC.
+
+The first cut routes every row in its own channel, and the boost pair's
+twenty fingers put 64 fF of wiring on sense and 67 fF on hb. Shorter boost
+wiring is the first fix to try at slow_cold. The fast_hot reading needs the
+clamp's share of the injected current to be understood before the break
+point or the measure is changed. Both items stay open.
