@@ -248,3 +248,20 @@ twenty fingers put 64 fF of wiring on sense and 67 fF on hb. Shorter boost
 wiring is the first fix to try at slow_cold. The fast_hot reading needs the
 clamp's share of the injected current to be understood before the break
 point or the measure is changed. Both items stay open.
+
+17. Charge gain with the extracted Krummenacher cell
+====================================================
+
+With krum_fb extracted, the function testbench at tt gave 15.6 mV/ke in high
+gain and 7.08 mV/ke in low gain, both below their typical windows. The input
+column and its tracks ran beside those of sense and vref, which put 1.5 fF
+from the input to sense (in parallel with the 6 fF feedback capacitor) and
+4.3 fF to vref.
+
+The input column now sits between the vss and vdd columns, and its tracks
+take the lowest level of each channel under vss. The input then couples to
+no signal net but the hold node (4.0 fF), and the gains became 20.0 and
+7.99 mV/ke. High gain is still below 22.7 mV/ke. The sense node, which is
+out, carries 64 fF of wiring from the boost pair's twenty fingers, which
+slows the core's rise, so the same boost wiring as in note 16 is the next
+fix.

@@ -207,7 +207,9 @@ proc place_row {row channel y_top} {
 # ------------------------------------------------------------------------------
 # Nets met in more than one channel, and the supplies, climb on Metal4
 # columns left of the rows. Tracks of the other nets share a level where
-# their spans leave room.
+# their spans leave room. The input column sits between the supply columns,
+# and its tracks take the lowest level under vss, because every fF from the
+# input to sense or vref adds to the 6 fF feedback capacitor.
 set rows {n1 n2 n3 p1 p2 p3}
 set columns {}
 foreach name $rows {
@@ -222,11 +224,11 @@ foreach name $rows {
     }
 }
 dict for {net count} $seen {
-    if {$count > 1 && $net ni {vdd vss hnode}} {
+    if {$count > 1 && $net ni {vdd vss hnode in}} {
         lappend columns $net
     }
 }
-lappend columns hnode vss vdd
+lappend columns hnode vss in vdd
 set x_columns -1.0
 
 proc column_x {net} {
