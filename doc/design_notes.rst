@@ -207,6 +207,7 @@ The transient of the core testbench now takes 20 ns steps, and every case
 converges at the three corners (79.1, 73.1 and 84.4 deg of lowest margin at
 tt, slow_cold and fast_hot).
 
+<<<<<<< HEAD
 14. Learning the leakage state in an acquisition window
 =======================================================
 
@@ -235,9 +236,12 @@ schematic in a development testbench of five amplifiers (warm wakes at 0 and
   units), so nothing large switches at the end of the window.
 - With the boost alone the hold loop rang at about 0.8 MHz, because its
   integral time constant at 10 nA (0.18 us) fell below that of the
-  Krummenacher return (0.24 us). A 0.6 Mohm rhigh resistor in series with the
-  hold capacitor adds a zero near 0.3 us, which damps it. A PMOS resistor was
-  tried first and failed at slow_cold, where its gate drive is too small.
+  Krummenacher return (0.24 us). An rhigh resistor in series with the hold
+  capacitor adds a zero, which damps it. A PMOS resistor was tried first and
+  failed at slow_cold, where its gate drive is too small. At 0.6 Mohm the
+  pre-charge clamp, which acts on the M4 gate, could not pull the capacitor
+  down through the resistor within 0.5 us, so the resistor is now
+  0.18 Mohm (a zero near 0.1 us), which still damps the loop at 10 nA.
 - Without a clamp, a large error at a first enable drove out to a rail and
   the input to within 0.1 V of vdd, from which the normal loop needed more
   than 30 us. Diodes between out and in, switched in only during the window,
@@ -245,12 +249,22 @@ schematic in a development testbench of five amplifiers (warm wakes at 0 and
   (they carry 9 pA at 20 mV at tt, 150 pA at fast_hot and almost nothing at
   slow_cold), so they bound the error at tt and fast_hot only.
 
-Behind the series resistor the pre-charge clamp cannot pull a hold node at
-vdd down within 0.5 us (the hold_at_vdd case of the wake_cases testbench is
-687 mV off at tt). Moving the clamp and its replica onto the capacitor side
-met that case at tt (3.6 mV), but at fast_hot the clamp then overshot and
-left the hold node 248 mV off, and the first enable did not improve. The
-clamp stays on the M4 gate, and the case stays open.
+Behind the 0.6 Mohm resistor the pre-charge clamp could not pull a hold node
+at vdd down within 0.5 us (the hold_at_vdd case of the wake_cases testbench
+was 687 mV off at tt). Moving the clamp onto the capacitor side met that case
+at tt (3.6 mV) but left it 248 mV off at fast_hot. The cause there was not
+the clamp's placement. While gated, the clamp's gate node floats, and when
+the hold node rises it decays until the clamp turns on and drags the node
+down to 0.81 V, far below its need. A PMOS now holds the clamp gate at vdd
+outside pre-charge, the clamp stays on the M4 gate, and the resistor was
+shortened as above (2.0 mV at fast_hot in the same case).
+
+Several testbenches stopped with a time step too small at the end of
+pre-charge, at one corner or another, in a way that moved with any small
+change of the netlist. The nodes that ngspice named were the bench pin
+drivers, 1 kohm into 10 fF. With 100 fF on each pin driver, as a pixel
+array line has, and 2 fF of wiring on each control line between the blocks,
+the runs completed.
 
 15. Bias lines at the first enable
 ==================================
@@ -316,3 +330,63 @@ but it delayed the PMOS distribution at wake and lengthened pre-charge from
 0.52 to 0.70 us at fast_hot, so it was left out. The supply bench now gives
 41.4 nA gated at fast_hot, short of the 25 nA budget, and the rest of the
 bias_gate share is spread over the pg leg, the logic and the reference switch.
+=======
+14. Contact bar of the narrow long PMOS in the Krummenacher cell
+================================================================
+
+The first GDS of krum_fb failed Metal1 spacing (M1.b) at M4 and its three
+replicas (0.15 x 10 um PMOS). For a device this narrow and long, the kit's
+Magic generator draws the gate contact bar across the whole gate, 0.145 um
+from the ends of the source and drain strips, and its contacts stop well
+short of the bar's ends. Shortening the contact coverage did not shorten the
+bar.
+
+The layout script now erases the two ends of the bar, clear of its contacts,
+and takes the gate up through a via in the middle of the bar. The cell then
+had no DRC errors in the kit's KLayout deck.
+
+15. Nets shared by device rows of the Krummenacher cell
+=======================================================
+
+The first extraction of krum_fb matched no net of the M6b source (s6b), of
+the units' M6 sources or of the low-gain switches. Every row of krum_fb is
+routed in its own channel, and the script joined the channels only for a
+hand-written list of nets, which missed s6b, kb, c1 and c2. The list of nets
+that climb between channels is now derived from the rows themselves.
+
+16. Krummenacher margin in the acquisition state, extracted
+===========================================================
+
+The Krummenacher stability testbench was run on the extracted krum_fb at the
+three corners. The active state held 63 deg or more at every corner. The
+acquisition state gave 54.3 deg at tt but 42.2 deg at slow_cold (high gain,
+10 nA), below the 45 deg limit. At fast_hot the four acquisition cases gave
+no margin: the current-injection ratio at the sense input was negative from
+100 Hz down to 1 mHz while the voltage ratio was positive, so the return
+ratio read -180 deg at low frequency. In the acquisition state the feedback
+clamp (Mcu, Mcd) joins sense to the input, which makes the break at sense
+bilateral at DC.
+
+The first cut routes every row in its own channel, and the boost pair's
+twenty fingers put 64 fF of wiring on sense and 67 fF on hb. Shorter boost
+wiring is the first fix to try at slow_cold. The fast_hot reading needs the
+clamp's share of the injected current to be understood before the break
+point or the measure is changed. Both items stay open.
+
+17. Charge gain with the extracted Krummenacher cell
+====================================================
+
+With krum_fb extracted, the function testbench at tt gave 15.6 mV/ke in high
+gain and 7.08 mV/ke in low gain, both below their typical windows. The input
+column and its tracks ran beside those of sense and vref, which put 1.5 fF
+from the input to sense (in parallel with the 6 fF feedback capacitor) and
+4.3 fF to vref.
+
+The input column now sits between the vss and vdd columns, and its tracks
+take the lowest level of each channel under vss. The input then couples to
+no signal net but the hold node (4.0 fF), and the gains became 20.0 and
+7.99 mV/ke. High gain is still below 22.7 mV/ke. The sense node, which is
+out, carries 64 fF of wiring from the boost pair's twenty fingers, which
+slows the core's rise, so the same boost wiring as in note 16 is the next
+fix.
+>>>>>>> krum-layout

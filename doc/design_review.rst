@@ -90,7 +90,8 @@ The following table lists every finding.
      - moderate
      - M4 of 0.15/10 um in strong inversion, hold-loop time constant near
        3 us with 0.5 pF.
-     - not run yet (listed in signoff/pending)
+     - full_scale bench, full_scale_high_gain and full_scale_low_gain rows
+       (10 ke and 30 ke followed by 1 ke hits at 1, 2 and 5 us)
    * - DR-10
      - The ideal leakage source is silent in .noise, so 25 to 30 e of shot
        noise is missing.
@@ -154,17 +155,16 @@ The following table lists every finding.
        transmission gate with half-size dummies steers its output between
        the hold node and a parking replica, so no large node switches at the
        end of the window.
-     - warm wake rows of the wake_cases bench at every corner. The
-       hold-node step across the end of the window has no bench of its own
-       yet (listed in signoff/pending).
+     - acq_edge bench, acq_end_hold_step row (0.07 mV at tt, schematic),
+       and the warm wake rows of the wake_cases bench
    * - DR-17
      - A proportional boost of unit copies keeps each unit's source pole
        while the crossing rises, so the boosted loop has 34 to 40 degrees at
        slow_cold.
      - serious
      - The boost is integral only, one compact pair whose source pole
-       scales with its current, and a 0.6 Mohm resistor in series with the
-       hold capacitor adds a zero near 0.3 us.
+       scales with its current, and a 0.18 Mohm resistor in series with the
+       hold capacitor adds a zero near 0.1 us.
      - Krummenacher stability testbench in the acquisition state, both
        ranges, 0 and 10 nA (phase_margin_krummenacher)
    * - DR-18
@@ -174,12 +174,15 @@ The following table lists every finding.
      - The window is a second bias-timed ramp in bias_gate, from the same
        current and capacitor type as the pre-charge timer.
      - bias_start bench, acq_end_first and acq_end_wake rows (1.5 to 3.8 us)
-       at every corner. A mismatch run of the wake is not done yet (listed
-       in signoff/pending).
+       at every corner, and runs at ff 1.08 V 40 C and ss 1.32 V 40 C outside
+       the sign-off (1.95 to 3.32 us). A mismatch run of the wake is not done
+       yet (listed in signoff/pending).
    * - DR-19
      - A hit just before the end of the window is integrated at the boosted
        rate, and out is 8 to 20 mV off at 5 us.
      - serious
      - Not fixed. The feedback clamp limits out during the window at tt and
        fast_hot only, and no freeze of the boost is built.
-     - not run yet (listed in signoff/pending)
+     - acq_edge bench, acq_end_hit rows (4000 e 1.5, 2.3 and 2.7 us after
+       the wake, 10 ke at 2.3 us). The hits just before the end of the
+       window miss and are listed in signoff/pending.

@@ -24,7 +24,6 @@ T {Sense-node keeper} 300 2350 0 0 0.35 0.35 {}
 T {While held, hs sits on an M4 replica at 10 nA, so closing the hold switch} 300 2370 0 0 0.35 0.35 {}
 T {shares almost no charge with the held node.} 300 2390 0 0 0.35 0.35 {}
 T {keeper sink on only in pre-charge, when the sense node must be set} 300 2600 0 0 0.35 0.35 {}
-T {wire-load estimates} 300 2810 0 0 0.35 0.35 {}
 C {devices/iopin.sym} 0 0 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} 0 40 0 0 {name=p2 lab=vss}
 C {devices/iopin.sym} 0 80 0 0 {name=p3 lab=in}
