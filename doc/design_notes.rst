@@ -252,19 +252,23 @@ schematic in a development testbench of five amplifiers (warm wakes at 0 and
 Behind the 0.6 Mohm resistor the pre-charge clamp could not pull a hold node
 at vdd down within 0.5 us (the hold_at_vdd case of the wake_cases testbench
 was 687 mV off at tt). Moving the clamp onto the capacitor side met that case
-at tt (3.6 mV) but left it 248 mV off at fast_hot. The cause there was not
-the clamp's placement. While gated, the clamp's gate node floats, and when
-the hold node rises it decays until the clamp turns on and drags the node
-down to 0.81 V, far below its need. A PMOS now holds the clamp gate at vdd
-outside pre-charge, the clamp stays on the M4 gate, and the resistor was
-shortened as above (2.0 mV at fast_hot in the same case).
+at tt (3.6 mV) but left it 248 mV off at fast_hot. There, while gated, the
+clamp's gate node floats, and when the hold node is pulled up it decays until
+the clamp turns on and drags the node down to 0.81 V, far below its need. A
+PMOS that held the clamp gate at vdd outside pre-charge fixed that case, but
+at a first enable at slow_cold the clamp then stopped at the end of
+pre-charge, before the unsettled bias lines had let it act, and the high-gain
+output stayed at vdd (charge gain 0.001 mV/ke in the function testbench). The
+pull-up was removed. The clamp stays on the M4 gate, the resistor was
+shortened as above, and the hold_at_vdd case stays open.
 
 Several testbenches stopped with a time step too small at the end of
 pre-charge, at one corner or another, in a way that moved with any small
 change of the netlist. The nodes that ngspice named were the bench pin
 drivers, 1 kohm into 10 fF. With 100 fF on each pin driver, as a pixel
-array line has, and 2 fF of wiring on each control line between the blocks,
-the runs completed.
+array line has, 2 fF of wiring on each control line between the blocks and
+2 fF on each node of the timer logic in bias_gate, the runs that had stopped
+completed.
 
 15. Bias lines at the first enable
 ==================================

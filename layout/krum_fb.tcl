@@ -139,8 +139,7 @@ set row_p1 [list \
     {pmos 0.3  0.13 1 {s6b vdd} off} \
     {pmos 0.3  0.13 1 {hnode hb} acq_n} \
     {pmos 0.15 0.13 1 {hnode hnode} acq} \
-    {pmos 0.3  0.13 1 {kd hb} acq} \
-    {pmos 0.15 0.13 1 {nc vdd} prech}]
+    {pmos 0.3  0.13 1 {kd hb} acq}]
 
 # M4 between its replicas, all with the same orientation
 set row_p2 [list \

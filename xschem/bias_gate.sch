@@ -611,3 +611,28 @@ C {devices/lab_pin.sym} 1490 6590 1 0 {name=l427 lab=a2}
 C {devices/lab_pin.sym} 1450 6620 0 0 {name=l428 lab=prech_n}
 C {devices/lab_pin.sym} 1490 6650 3 0 {name=l429 lab=vss}
 C {devices/lab_pin.sym} 1490 6620 0 1 {name=l430 lab=vss}
+T {timer logic wire-load estimates, which also keep the simulator's steps finite at the timer edges} 300 6000 0 0 0.35 0.35 {}
+C {devices/capa.sym} 320 6110 0 0 {name=Cwire_done_n value=2f lvs_ignore=true}
+C {devices/lab_pin.sym} 320 6080 1 0 {name=l901 lab=done_n}
+C {devices/lab_pin.sym} 320 6140 3 0 {name=l902 lab=vss}
+C {devices/capa.sym} 450 6110 0 0 {name=Cwire_done value=2f lvs_ignore=true}
+C {devices/lab_pin.sym} 450 6080 1 0 {name=l903 lab=done}
+C {devices/lab_pin.sym} 450 6140 3 0 {name=l904 lab=vss}
+C {devices/capa.sym} 580 6110 0 0 {name=Cwire_h1 value=2f lvs_ignore=true}
+C {devices/lab_pin.sym} 580 6080 1 0 {name=l905 lab=h1}
+C {devices/lab_pin.sym} 580 6140 3 0 {name=l906 lab=vss}
+C {devices/capa.sym} 710 6110 0 0 {name=Cwire_p1 value=2f lvs_ignore=true}
+C {devices/lab_pin.sym} 710 6080 1 0 {name=l907 lab=p1}
+C {devices/lab_pin.sym} 710 6140 3 0 {name=l908 lab=vss}
+C {devices/capa.sym} 840 6110 0 0 {name=Cwire_end_n value=2f lvs_ignore=true}
+C {devices/lab_pin.sym} 840 6080 1 0 {name=l909 lab=end_n}
+C {devices/lab_pin.sym} 840 6140 3 0 {name=l910 lab=vss}
+C {devices/capa.sym} 970 6110 0 0 {name=Cwire_a1 value=2f lvs_ignore=true}
+C {devices/lab_pin.sym} 970 6080 1 0 {name=l911 lab=a1}
+C {devices/lab_pin.sym} 970 6140 3 0 {name=l912 lab=vss}
+C {devices/capa.sym} 1100 6110 0 0 {name=Cwire_a2 value=2f lvs_ignore=true}
+C {devices/lab_pin.sym} 1100 6080 1 0 {name=l913 lab=a2}
+C {devices/lab_pin.sym} 1100 6140 3 0 {name=l914 lab=vss}
+C {devices/capa.sym} 1230 6110 0 0 {name=Cwire_acq_n value=2f lvs_ignore=true}
+C {devices/lab_pin.sym} 1230 6080 1 0 {name=l915 lab=acq_n}
+C {devices/lab_pin.sym} 1230 6140 3 0 {name=l916 lab=vss}

@@ -348,9 +348,3 @@ C {devices/lab_pin.sym} 970 2950 3 0 {name=l286 lab=vss}
 C {devices/capa.sym} 1100 2920 0 0 {name=Cwire_cd value=0.5f lvs_ignore=true}
 C {devices/lab_pin.sym} 1100 2890 1 0 {name=l287 lab=cd}
 C {devices/lab_pin.sym} 1100 2950 3 0 {name=l288 lab=vss}
-T {clamp gate held at vdd outside pre-charge, so a rising hold node never turns the clamp on while gated} 1700 1880 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 2000 0 0 {name=Mnu w=0.15u l=0.13u model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1720 2030 3 0 {name=l401 lab=nc}
-C {devices/lab_pin.sym} 1680 2000 0 0 {name=l402 lab=prech}
-C {devices/lab_pin.sym} 1720 1970 1 0 {name=l403 lab=vdd}
-C {devices/lab_pin.sym} 1720 2000 0 1 {name=l404 lab=vdd}

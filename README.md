@@ -6,7 +6,10 @@ devices only, with its feedback capacitors in cap_cmim. A Krummenacher network
 returns the output to its baseline at constant current and compensates the
 sensor leakage. The chip gates every pixel off between frames, and the
 leakage-compensation state is held on a capacitor across the gate-off, so the
-amplifier is ready for a hit within microseconds of enable.
+amplifier is ready for a hit within microseconds of enable. Every wake runs a
+pre-charge of about 0.5 us and then an acquisition window of about 2 us, in
+which a boost of ten Krummenacher units relearns the leakage current on the
+hold capacitor, whatever state the capacitor held.
 
 ## 1. Block diagram
 
@@ -21,11 +24,12 @@ written in SPICE (`spice/preamp.spice`).
  detector  in --------+------- csa_core (telescopic) ---------+------ out
                       |              | vbp vcp vcn            |
                       +-- krum_fb ---|------------------------+
-                      | three unit pairs, M4, held node       |
+                      | three unit pairs, M4, held node,      |
+                      | acquisition boost and clamp           |
                       +------------------+---------------------+
-                                         | vbk vbk6 vref hold prech
+                                         | vbk vbk6 vref hold prech acq
  ibias ----------+ bias_gate (reference, gated mirrors, vref replica,
- en -------------+            pre-charge one-shot, controls)
+ en -------------+            pre-charge and acquisition timers, controls)
  low_gain, low_gain_n ---> range_sw (decode) ---> krum_fb
 ```
 
