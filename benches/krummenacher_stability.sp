@@ -50,8 +50,8 @@ Ikrumq 0 senseq dc 0 ac 0
 + v(xacq.xkrum.nc)={vdd} v(xacq.xkrum.kr)={vdd-0.3}
 .control
 * Where Newton fails, the operating point comes from a 200 us transient with
-* 50 ns steps, as in the stability testbench.
-optran 1 1 1 50n 200u 0
+* 20 ns steps, as in the core stability testbench.
+optran 1 1 1 20n 200u 0
 op
 let vsup = v(vdd)
 set vs = $&vsup
