@@ -51,5 +51,16 @@ signoff: netlists lvs-netlists layout
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
+# ------------------------------------------------------------------------------
+# Corner crossings, outside CI
+# ------------------------------------------------------------------------------
+CROSSING_BENCHES := function wake bias_start
+
+crossings: netlists layout
+	$(SIGNOFF) sim signoff/preamp.toml $(CROSSING_BENCHES) --corner fast_hot --at vdd=1.08 \
+	  --out build/crossings/ff_1v08_40c
+	$(SIGNOFF) sim signoff/preamp.toml $(CROSSING_BENCHES) --corner slow_cold --at vdd=1.32 \
+	  --at temp=40 --out build/crossings/ss_1v32_40c
+
 clean:
 	rm -rf build

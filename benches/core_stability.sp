@@ -38,9 +38,9 @@ Vkrum  out sense dc 0
 .control
 * Where Newton fails, the operating point comes from a 200 us transient, so
 * that the hold loop has settled as it does after a power-up. Its step is
-* 20 ns because 50 ns stopped with a time step too small in low gain at 0 nA
-* at slow_cold on the extracted core.
-optran 1 1 1 20n 200u 0
+* 10 ns because 50 ns, and with the acquisition boost 20 ns, stopped with a
+* time step too small at slow_cold on the extracted core.
+optran 1 1 1 10n 200u 0
 op
 let vsup = v(vdd)
 set vs = $&vsup

@@ -49,59 +49,66 @@ The top-level subcircuit `preamp` has the following ports.
 
 ## 3. Results
 
-The following table holds the figures of the sign-off run of 23 December 2026
-(`signoff run signoff/preamp.toml`, its `spec/table.md` and `spec/values.csv`).
-Every figure comes from the schematic netlists with the kit's junction areas
-and estimated wire loads. No layout was drawn for that run, and the model's figures do
-not exist yet. ENC and power are specified at tt only, and off_current is
-taken at 40 C at each corner. The last four rows are the project's own. Three of
-them are missed and stand in `signoff/pending` with the model row.
+The following table holds the figures of `signoff run signoff/preamp.toml`
+made on 23 December 2026 on the circuit of this revision (its
+`spec/table.md`). Every figure comes from the schematic netlists of bias_gate,
+range_sw and krum_fb with the kit's junction areas and estimated wire loads,
+and from the extracted netlist of the drawn core csa_core. The model does not
+exist yet. ENC and power are specified at tt only, and off_current is taken at
+40 C at each corner.
 
-| row | limit | unit | tt | slow_cold | fast_hot | status |
-|---|---|---|---|---|---|---|
-| enc_high_gain | at most 200 | e rms | 109 |  |  | met |
-| linearity_high_gain | at most 5 | % | 1.59 | 0.969 | 2.73 | met |
-| linearity_low_gain | at most 5 | % | 1.27 | 3.73 | 0.88 | met |
-| baseline_shift_high_gain | at most 15 | mV | 2.86 | 2.66 | 1.8 | met |
-| baseline_shift_low_gain | at most 15 | mV | 2.1 | 1.89 | 1.65 | met |
-| baseline_sigma | at most 5 | mV | 21.9 |  |  | missed (stretch) |
-| phase_margin_high_gain | at least 45 | deg | 76.1 | 78.6 | 73.6 | met |
-| phase_margin_low_gain | at least 45 | deg | 69.5 | 73 | 68.6 | met |
-| wake_baseline | at most 5 | mV | 1.58 | 0.114 | 2.2 | met |
-| wake_amplitude | at most 5 | % | 0.00671 | 0.0123 | 0.101 | met |
-| startup | at most 50 | us | 22.6 | 35.2 | 11.6 | met |
-| power_high_gain | at most 15 | uW | 11.8 |  |  | met |
-| power_low_gain | at most 15 | uW | 11.8 |  |  | met |
-| off_current | at most 50 | nA | 21.8 | 17.9 | 45.7 | met |
-| charge_gain_high_typical | 22.7 to 29.4 | mV/ke | 23.3 |  |  | met |
-| charge_gain_high | 20.0 to 30.7 | mV/ke | 23.3 | 22.1 | 24 | met |
-| charge_gain_low_typical | 7.57 to 9.79 | mV/ke | 8.57 |  |  | met |
-| charge_gain_low | 6.68 to 10.24 | mV/ke | 8.57 | 8.18 | 9.18 | met |
-| model_agreement | at most 5 | % |  |  |  | open, no model yet |
-| range_pins_both_high | 20 to 30.7 | mV/ke | 23.5 | 22.3 | 24.2 | met |
-| first_enable | at most 5 | mV | 841 | 588 | 111 | missed, listed |
-| range_change_wake | at most 5 | mV | 3.17 | 6.24 | 255 | missed, listed |
-| lifted_hold_wake | at most 5 | mV | 352 | 587 | 22.3 | missed, listed |
+| row | limit | unit | worst | where | status |
+|---|---|---|---|---|---|
+| enc_high_gain | at most 200 | e rms | 109 | tt | met |
+| linearity_high_gain | at most 5 | % | 1.56 | fast_hot | met |
+| linearity_low_gain | at most 5 | % | 4.74 | slow_cold | met |
+| baseline_shift_high_gain | at most 15 | mV | 2.86 | tt | met |
+| baseline_shift_low_gain | at most 15 | mV | 2.10 | tt | met |
+| baseline_sigma | at most 5 | mV | 19.9 | tt, 30 samples | missed (stretch) |
+| phase_margin_high_gain | at least 45 | deg | 71.7 | fast_hot | met |
+| phase_margin_low_gain | at least 45 | deg | 67.7 | fast_hot | met |
+| wake_baseline | at most 5 | mV | 1.96 | fast_hot | met |
+| wake_amplitude | at most 5 | % | 0.16 | fast_hot | met |
+| startup | at most 50 | us | 39.4 | slow_cold | met |
+| power_high_gain | at most 15 | uW | 11.9 | tt | met |
+| power_low_gain | at most 15 | uW | 11.9 | tt | met |
+| off_current | at most 50 | nA | 44.0 | fast_hot | met |
+| charge_gain_high_typical | 22.7 to 29.4 | mV/ke | 23.4 | tt | met |
+| charge_gain_high | 20.0 to 30.7 | mV/ke | 22.2 to 24.1 | all | met |
+| charge_gain_low_typical | 7.57 to 9.79 | mV/ke | 8.63 | tt | met |
+| charge_gain_low | 6.68 to 10.24 | mV/ke | 8.20 to 9.25 | all | met |
+| model_agreement | at most 5 | % | | | open, no model yet |
 
-The stretch row baseline_sigma (30 mismatch samples at tt) gates nothing. The
-verdict of that run is SIGNOFF OPEN.
+The project's own rows of that run are summarised below. Those missed stand in
+`signoff/pending` with their reasons.
+
+| rows | testbench | result |
+|---|---|---|
+| range_pins_both_high | range_pins | met at every corner (22.3 to 24.3 mV/ke) |
+| acq_end_first, acq_end_wake, acq_gated | bias_start | met, the window ends 2.27 to 3.04 us after enable |
+| acq_end_hold_step | acq_edge | met, at most 0.36 mV across the end of the window |
+| acq_end_hit_1 to acq_end_hit_4 | acq_edge | hits 1.5 and 2.7 us after the wake met; hits just before the end of the window missed (17.9 mV, 234 mV) |
+| full_scale_high_gain, full_scale_low_gain | full_scale | met (4.99 and 4.78 mV at slow_cold) |
+| first_vbk_error, first_vbk6_error, first_vref_error, warm_vbk6_error | bias_start | missed, the nanoampere lines at a first enable |
+| the eighteen wake case rows | wake_cases | no value at slow_cold (time step too small); warm wakes met at tt and fast_hot; first enable, range change to high gain at 0 nA and the pulled hold node missed |
+
+The verdict of that run is SIGNOFF OPEN once the pending list is applied.
 
 The core csa_core is drawn in Magic by `layout/csa_core.tcl` (picture in
 `doc/csa_core_layout.png`), and every whole-circuit testbench simulates its
 extracted netlist. The input device is split into two halves placed mirrored
-about the axis of the NMOS cascode above it. The following table holds the
-figures of `signoff run signoff/csa_core.toml`, whose verdict is SIGNOFF PASS,
-and of the function testbench at tt with the extracted core.
+about the axis of the NMOS cascode above it. The Krummenacher cell krum_fb is
+drawn by `layout/krum_fb.tcl` (picture in `doc/krum_fb_layout.png`), with the
+pairs and the boost pair common-centroid with dummies. Its configuration
+`signoff/krum_fb.toml` checks DRC, LVS and the Krummenacher loop on the
+extracted cell. The following table holds the figures of the drawn cells.
 
-| item | limit | tt | slow_cold | fast_hot | status |
-|---|---|---|---|---|---|
-| DRC, kit KLayout deck | no violation | 0 |  |  | met |
-| LVS against the schematic | match | 4 devices, 7 ports |  |  | met |
-| area | | 223.8 um2 |  |  | |
-| wiring capacitance | | 22.5 fF |  |  | |
-| phase_margin_core (deg) | at least 45 | 79.1 | 73.1 | 84.4 | met |
-| charge_gain_high_typical (mV/ke) | 22.7 to 29.4 | 23.1 |  |  | met |
-| charge_gain_low_typical (mV/ke) | 7.57 to 9.79 | 8.60 |  |  | met |
+| item | csa_core | krum_fb |
+|---|---|---|
+| DRC, kit KLayout deck | 0 violations | 0 violations |
+| LVS against the schematic | match | match |
+| area | 223.8 um2 | 5538.7 um2 |
+| phase margin, extracted (deg) | 79.1, 73.1, 84.4 at tt, slow_cold, fast_hot (earlier run) and 74.7 at slow_cold in this revision | open: 42.2 at slow_cold in the acquisition state, no value at fast_hot |
 
 ## 4. Use
 
@@ -117,8 +124,9 @@ Two commands do everything on a fresh machine with the PDK under `$PDK_ROOT`:
 |---|---|
 | `make run` | netlists the schematics and simulates the whole amplifier at typical, printing its charge gain, pulse shape and ENC |
 | `make test` | netlists, draws the layouts, runs the measurement tests and `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
-| `make layout` | draws the core in Magic into `build/gds/csa_core.gds` |
-| `make pictures` | renders the layout picture in `doc/` with KLayout (`$PYTHON_EXE` must hold the klayout module) |
+| `make layout` | draws csa_core and krum_fb in Magic into `build/gds/` |
+| `make crossings` | runs the function, wake and bias_start testbenches at ff 1.08 V 40 C and ss 1.32 V 40 C, outside CI |
+| `make pictures` | renders the layout pictures in `doc/` with KLayout (`$PYTHON_EXE` must hold the klayout module) |
 
 `bash .ci/run` installs the Python packages that the tests use and runs
 `make test` from a clean build.
@@ -130,8 +138,7 @@ Two commands do everything on a fresh machine with the PDK under `$PDK_ROOT`:
 | `xschem/` | leaf-cell schematics, netlisted by the Makefile into `build/xschem/` |
 | `layout/` | Magic scripts of the drawn cells, written to `build/gds/` |
 | `spice/` | the hand-written top level |
-| `benches/` | ngspice testbenches and their post-processing |
-| `model/` | measurement code used by the testbenches |
+| `benches/` | ngspice testbenches, their post-processing and measurement code |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `tests/` | tests of the measurement code, their inputs and planted faults |
 | `tools/` | the xschem netlist and Magic layout rules and the layout picture script |
