@@ -108,7 +108,7 @@ extracted cell. The following table holds the figures of the drawn cells.
 | DRC, kit KLayout deck | 0 violations | 0 violations |
 | LVS against the schematic | match | match |
 | area | 223.8 um2 | 5538.7 um2 |
-| phase margin, extracted (deg) | 79.1, 73.1, 84.4 at tt, slow_cold, fast_hot (earlier run) and 74.7 at slow_cold in this revision | open: 42.2 at slow_cold in the acquisition state, no value at fast_hot |
+| phase margin, extracted (deg) | 80.6, 74.7, 85.5 at tt, slow_cold, fast_hot | open: 42.2 at slow_cold in the acquisition state, no value at fast_hot |
 
 ## 4. Use
 
