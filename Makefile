@@ -45,9 +45,20 @@ test: netlists test-measure signoff
 test-measure:
 	cd tests && $(PYTHON) -m pytest -q
 
+# The configurations run side by side, because the drawn cells' short runs
+# then fill the cores that the whole amplifier's last testbenches leave idle.
+# Each log is printed whole once every run has ended.
 signoff: netlists lvs-netlists layout
-	@status=0; for config in $(CONFIGS); do \
-	  $(SIGNOFF) run $$config || status=1; \
+	@mkdir -p build/logs
+	@for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  ( $(SIGNOFF) run $$config > build/logs/$$name.log 2>&1; \
+	    echo $$? > build/logs/$$name.status ) & \
+	done; wait; \
+	status=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "== signoff run $$config"; cat build/logs/$$name.log; \
+	  [ "$$(cat build/logs/$$name.status)" = 0 ] || status=1; \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 

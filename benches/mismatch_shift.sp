@@ -35,7 +35,7 @@ Cl2    out2 0 20f
 * end, after some ten time constants of the hold loop.
 .control
 save v(out1) v(out2)
-tran 20n 80u 0 10n
+tran 20n 80u 0 200n
 meas tran b1 avg v(out1) from=36u to=40u
 meas tran b2 avg v(out1) from=76u to=80u
 meas tran b3 avg v(out2) from=36u to=40u

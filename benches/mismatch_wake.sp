@@ -1,23 +1,10 @@
 * mismatch_wake.sp    Baseline 5 us after a first enable and a warm wake
 .include $ROOT/spice/preamp.spice
 .include $ROOT/benches/fixture.spice
+.include $ROOT/benches/wake_pins.spice
 
-.param twake=60u
-
-* ------------------------------------------------------------------------------
-* Supply, pins and enables
-* ------------------------------------------------------------------------------
-* The warm amplifier runs from 2 us and is gated from 40 us to the wake at
-* 60 us. The other amplifier sees its first enable at 60 us.
-Vdd    vdd 0 pwl(0 0 1u {vdd})
-Xhi    hi pin_driver level={vdd}
-Xlo    lo pin_driver level=0
-Venw   enw_s 0 pwl(0 0 2u 0 2.005u {vdd} 40u {vdd} 40.005u 0 {twake} 0 {twake+5n} {vdd})
-Renw   enw_s enw 1k
-Cenw   enw 0 100f
-Venf   enf_s 0 pwl(0 0 {twake} 0 {twake+5n} {vdd})
-Renf   enf_s enf 1k
-Cenf   enf 0 100f
+* The warm amplifier (enw) is gated from 40 us to the wake at 60 us, and the
+* other (enf) sees its first enable at 60 us.
 
 * ------------------------------------------------------------------------------
 * High gain, 10 nA
