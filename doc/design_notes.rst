@@ -699,3 +699,27 @@ testbenches failed. The sign-off run gives 11.4 mV of baseline sigma over 30
 samples. The vref chain's gate area is fifteen times larger, so vref now
 settles late at a first enable (first_vref_error), and the pre-charge chain
 must be scaled with it. M6 against its tail and the mirror legs are next.
+
+30. Testbench step caps and numerical resolution
+================================================
+
+The baseline and mismatch_shift testbenches capped the transient step at
+10 ns over 80 us, although they read only settled levels, and the 30
+baseline samples took a third of the sign-off run's simulation time. With a
+200 ns cap the baselines at tt are the same to 0.2 uV (baseline 334.71 mV,
+shift 2.108 and 1.440 mV; mismatch_shift 2.943 against 2.947 mV, signoff sim,
+schematic), and the baseline testbench runs three times faster.
+
+The same change was tried on the linearity testbench and dropped. The
+high-gain linearity error at tt was 0.94 % with a 10 ns or 4 ns cap, 1.10 %
+with 2 ns and 1.19 % with 1 ns (signoff sim, schematic). The worst point is
+the 1000 e hit, whose 23 mV peak moves by about 0.1 mV with the step, so the
+linearity figures carry a numerical spread of about 0.25 points. The sign-off
+keeps the 2 ns cap that every earlier figure used.
+
+The mismatch_wake testbench now takes its pins from the wake cases' own
+file, which adds the unused range-pin sources to the deck. The circuit is
+unchanged, but the nominal first enable at tt went from 393 to 128 mV and
+the warm wake from 0.90 to 1.02 mV (signoff sim, schematic). The first
+enable from a hold node near vdd ends in a state that the time-step sequence
+alone can move, which matches the wide spread of its mismatch samples.
