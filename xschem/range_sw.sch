@@ -17,6 +17,7 @@ T {half-size dummy on in takes back the
 share of that charge left on in} 1050 880 0 0 0.25 0.25 {}
 T {out clamp while gated} 490 1080 0 0 0.25 0.25 {}
 T {decode, low gain only for low_gain=1 and low_gain_n=0, minimum devices} 300 1240 0 0 0.35 0.35 {}
+T {lg held low while gated: the T-switch gates leak some 7 nA at fast_hot with in below vss} 1300 1440 0 0 0.25 0.25 {}
 T {wire-load estimates} 300 1680 0 0 0.35 0.35 {}
 C {devices/iopin.sym} 0 0 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} 0 40 0 0 {name=p2 lab=vss}
@@ -89,7 +90,7 @@ C {devices/lab_pin.sym} 870 1330 0 0 {name=l44 lab=lgb}
 C {devices/lab_pin.sym} 910 1300 1 0 {name=l45 lab=vdd}
 C {devices/lab_pin.sym} 910 1330 0 1 {name=l46 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1170 1330 0 0 {name=Mo2p w=0.6u l=0.13u model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1190 1360 3 0 {name=l47 lab=lg}
+C {devices/lab_pin.sym} 1190 1360 3 0 {name=l47 lab=n2}
 C {devices/lab_pin.sym} 1150 1330 0 0 {name=l48 lab=low_gain_n}
 C {devices/lab_pin.sym} 1190 1300 1 0 {name=l49 lab=n1}
 C {devices/lab_pin.sym} 1190 1330 0 1 {name=l50 lab=vdd}
@@ -119,3 +120,13 @@ C {devices/lab_pin.sym} 320 1800 3 0 {name=l68 lab=vss}
 C {devices/capa.sym} 450 1770 0 0 {name=Cwire_mid value=0.5f lvs_ignore=true}
 C {devices/lab_pin.sym} 450 1740 1 0 {name=l69 lab=mid}
 C {devices/lab_pin.sym} 450 1800 3 0 {name=l70 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1380 1540 0 0 {name=Mo3p w=0.6u l=0.13u model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1400 1570 3 0 {name=l71 lab=lg}
+C {devices/lab_pin.sym} 1360 1540 0 0 {name=l72 lab=off}
+C {devices/lab_pin.sym} 1400 1510 1 0 {name=l73 lab=n2}
+C {devices/lab_pin.sym} 1400 1540 0 1 {name=l74 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1580 1540 0 0 {name=Mo3n w=0.15u l=0.13u model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1600 1510 1 0 {name=l75 lab=lg}
+C {devices/lab_pin.sym} 1560 1540 0 0 {name=l76 lab=off}
+C {devices/lab_pin.sym} 1600 1570 3 0 {name=l77 lab=vss}
+C {devices/lab_pin.sym} 1600 1540 0 1 {name=l78 lab=vss}
