@@ -723,3 +723,36 @@ unchanged, but the nominal first enable at tt went from 393 to 128 mV and
 the warm wake from 0.90 to 1.02 mV (signoff sim, schematic). The first
 enable from a hold node near vdd ends in a state that the time-step sequence
 alone can move, which matches the wide spread of its mismatch samples.
+
+31. Gated supply current
+========================
+
+The gated current at fast_hot and 40 C was 49.0 nA in low gain and 38.0 nA
+in high gain (signoff sim supply, schematic). Each block was given its own
+supply source in a copy of the testbench, and the device currents were read
+at the end of the gate-off. The following table gives the shares in low
+gain.
+
+==========================================================  ========
+path                                                        current
+==========================================================  ========
+M4 into the input node (detector leakage and the clamps)    14.9 nA
+boost dummy diode, boost pair and sense node                9.6 nA
+keeper diode and switch                                     2.9 nA
+lg driver into the gates of the T-switch and the unit tails 12.1 nA
+bias_gate                                                   6.6 nA
+core                                                        0.5 nA
+==========================================================  ========
+
+While gated, the input sits at about -86 mV, so the T-switch devices (1 x 1
+um, gate at vdd) leak 3.6 nA each through their thin oxide. The decoder now
+holds lg low while gated, which gives 38.4 nA in low gain and 38.0 nA in
+high gain at fast_hot (19.0 nA at tt, 40 C). At each enable lg rises with
+the pre-charge, while the reset holds in and out together, so the low-gain
+units join without a step. The low-gain charge gain at slow_cold went from
+7.94 to 7.91 mV/ke.
+
+The boost path is the next share. Its dummy load diode (Mdd) pulls hb near
+vdd while gated, and the wide boost device whose gate follows out leaks
+from hb into the sense node at zero gate voltage. A switch in series with
+the dummy diode, opened while gated, would remove about 9.6 nA.
