@@ -484,15 +484,15 @@ With the first version of this drawing the function testbench gave
 outside the sign-off with parts of its capacitance removed. The table below
 gives the high-gain charge gain of each variant at tt.
 
-============================================================  ============
+==========================================================  ============
 variant                                                     mV/ke
-============================================================  ============
+==========================================================  ============
 as extracted                                                20.6
 every wiring capacitor removed                              23.3
 capacitance to vdd and vss removed                          20.6
 couplings between signal nets removed                       23.2
 couplings of in, cd and cu removed (later version)          23.2
-============================================================  ============
+==========================================================  ============
 
 The loss therefore comes from coupling between the input side and nets that
 follow out, which adds to the 6 fF feedback capacitor, and not from the load
@@ -725,21 +725,13 @@ enable from a hold node near vdd ends in a state that the time-step sequence
 alone can move, which matches the wide spread of its mismatch samples.
 
 31. Gated supply current
-========================
-
-The gated current at fast_hot and 40 C was 49.0 nA in low gain and 38.0 nA
-in high gain (signoff sim supply, schematic). Each block was given its own
-supply source in a copy of the testbench, and the device currents were read
-at the end of the gate-off. The following table gives the shares in low
-gain.
-
 ============================================================  ========
 path                                                          current
 ============================================================  ========
 M4 into the input node (detector leakage and the clamps)      14.9 nA
 boost dummy diode, boost pair and sense node                  9.6 nA
 keeper diode and switch                                       2.9 nA
-lg driver into the gates of the T-switch and the unit tails 12.1 nA
+lg driver into the gates of the T-switch and the unit tails   12.1 nA
 bias_gate                                                     6.6 nA
 core                                                          0.5 nA
 ============================================================  ========
