@@ -725,6 +725,14 @@ enable from a hold node near vdd ends in a state that the time-step sequence
 alone can move, which matches the wide spread of its mismatch samples.
 
 31. Gated supply current
+========================
+
+The gated current at fast_hot and 40 C was 49.0 nA in low gain and 38.0 nA
+in high gain (signoff sim supply, schematic). Each block was given its own
+supply source in a copy of the testbench, and the device currents were read
+at the end of the gate-off. The following table gives the shares in low
+gain.
+
 ============================================================  ========
 path                                                          current
 ============================================================  ========
