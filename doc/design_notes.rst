@@ -731,7 +731,8 @@ The gated current at fast_hot and 40 C was 49.0 nA in low gain and 38.0 nA
 in high gain (signoff sim supply, schematic). Each block was given its own
 supply source in a copy of the testbench, and the device currents were read
 at the end of the gate-off. The following table gives the shares in low
-gain.
+gain. The three krum_fb rows were read in high gain, where the cell's total
+is 0.1 nA higher.
 
 ============================================================  ========
 path                                                          current
