@@ -54,7 +54,36 @@ corner of the sign-off run) give 23.9 mV/ke, so the passives move the
 circuit. Two further runs of the function testbench at fast_hot split the
 passives: wcs capacitors with bcs resistors gave 20.6 mV/ke (the feedback
 MIM capacitor is larger, and the gain scales as 1/Cf), and wcs resistors with
-bcs capacitors gave 18.3 mV/ke. The resistor that costs the gain has not
-been found. The first-enable vref error misses at every crossing, as
+bcs capacitors gave 18.3 mV/ke.
+
+The resistor was found by lengthening one rhigh resistor at a time by the
+ratio of the wcs to the bcs sheet resistance (1700 to 1020 ohm/sq) in the
+function testbench at fast_hot (ngspice on a copy of the sign-off deck,
+schematic with the extracted csa_core, 24 December 2026). The following
+table gives the high-gain charge gain of each run.
+
+========================================  ============
+resistor at wcs                           mV/ke
+========================================  ============
+none (fast_hot)                           23.9
+Rcp, vcp leg                              24.0
+Rf, vbp filter                            23.9
+Rcn, vcn leg                              17.9
+Rk, vbk follower                          23.9
+R6, vbk6 follower                         23.9
+Rz, hold node                             23.9
+========================================  ============
+
+vcn is the VGS of an M2 replica over the drop of Rcn, and that drop sets the
+drain voltage of the input device M1. In the same runs, read 39 us after
+the enable, M1's drain sits at 0.123 V at fast_hot and at 0.191 V with Rcn
+at wcs, while the output stays at 0.257 V, so the cascode M2 keeps only 65
+mV, leaves saturation and the open-loop gain falls. M1 has only 0.123 V at
+fast_hot itself, so a shorter Rcn cannot hold both devices in saturation
+over the resistor spread. The mend needs a drain-voltage reference that
+tracks the devices (a triode replica of M1 in place of Rcn) or a higher
+baseline at fast corners, and is open in the pending list.
+
+The first-enable vref error misses at every crossing, as
 at the sign-off corners, because the vref chain lengthened for matching
 settles late. Both are open in the pending list.
