@@ -19,6 +19,7 @@ SETTLED_FROM, SETTLED_TO = 140e-6, 144.9e-6
 CORE_CASES = ("hg_core0", "hg_core10", "lg_core0", "lg_core10")
 KRUM_CASES = tuple(f"{gain}_{state}{leak}" for state in ("krum", "acq") for gain in ("hg", "lg") for leak in (0, 10))
 BOOST_CLOSED = 0.01
+SETTLED_WITHIN = 0.002
 
 
 def path(name):
@@ -86,7 +87,23 @@ def core_stability():
     lowest_margin(CORE_CASES)
 
 
+def settled_operating_point(case):
+    # The node sets come from the end of a settling transient, so Newton must
+    # land on that state. A gap means the transient had not settled, or Newton
+    # found another operating point.
+    name = f"loop_{case}_op.txt"
+    values = [measure.read_real(path(name), vector)[1][-1] for vector in range(4)]
+    op_out, op_hold, settled_out, settled_hold = values
+    for node, found, settled in (("out", op_out, settled_out), ("the hold node", op_hold, settled_hold)):
+        if not abs(found - settled) < SETTLED_WITHIN:
+            raise measure.MeasureError(f"loop_{case}: the operating point puts {node} at {found:.4f} V, "
+                                       f"the settling transient at {settled:.4f} V")
+
+
 def krummenacher_stability():
+    for case in KRUM_CASES:
+        settled_operating_point(case)
+
     # In the acquisition state the boost must conduct, so hb and the hold node
     # are joined through the closed bus switch.
     for case in KRUM_CASES:

@@ -152,11 +152,17 @@ def test_core_stability_unconverged_operating_point_fails(tmp_path):
 KRUM_CASES = tuple(f"{gain}_{state}{leak}" for state in ("krum", "acq") for gain in ("hg", "lg") for leak in (0, 10))
 
 
+def write_operating_point(folder, case, out, hold, settled_out, settled_hold):
+    columns = "".join(f" 1.2000000000e+00  {value:.10e} " for value in (out, hold, settled_out, settled_hold))
+    (folder / f"loop_{case}_op.txt").write_text(columns + "\n")
+
+
 def write_krum(folder, worst=None, boost_volts=0.0):
     for name in os.listdir(folder):
         os.remove(folder / name)
     for case in KRUM_CASES:
         write_loop(folder, case, two_pole if case == worst else one_pole, 0.35)
+        write_operating_point(folder, case, 0.35, 0.75, 0.35, 0.75)
         if "_acq" in case:
             (folder / f"loop_{case}_boost.txt").write_text(f" 1.2000000000e+00  {boost_volts:.10e} \n")
 
@@ -201,6 +207,43 @@ def test_krummenacher_stability_open_boost_fails(tmp_path):
     assert code != 0
     assert figures == {}
     assert "boost switch is open" in errors
+
+
+def test_krummenacher_stability_small_settling_gap_passes(tmp_path):
+    write_krum(tmp_path)
+    write_operating_point(tmp_path, "lg_acq10", 0.3515, 0.7485, 0.35, 0.75)
+    code, figures, _ = run_post(tmp_path, "krummenacher_stability")
+    assert code == 0
+    assert abs(figures["pm_deg"] - 90.0) < 0.5
+
+
+def test_krummenacher_stability_unsettled_operating_point_fails_either_way(tmp_path):
+    for found, settled in ((0.3525, 0.35), (0.35, 0.3525)):
+        write_krum(tmp_path)
+        write_operating_point(tmp_path, "hg_krum0", found, 0.75, settled, 0.75)
+        code, figures, errors = run_post(tmp_path, "krummenacher_stability")
+        assert code != 0
+        assert figures == {}
+        assert "hg_krum0" in errors and "out at" in errors
+
+
+def test_krummenacher_stability_hold_node_off_the_transient_fails(tmp_path):
+    for found, settled in ((0.84, 0.75), (0.75, 0.84)):
+        write_krum(tmp_path)
+        write_operating_point(tmp_path, "lg_acq10", 0.35, found, 0.35, settled)
+        code, figures, errors = run_post(tmp_path, "krummenacher_stability")
+        assert code != 0
+        assert figures == {}
+        assert "lg_acq10" in errors and "hold node" in errors
+
+
+def test_krummenacher_stability_missing_transient_values_fail(tmp_path):
+    write_krum(tmp_path)
+    (tmp_path / "loop_hg_krum10_op.txt").write_text(" 1.2000000000e+00  3.5000000000e-01 \n")
+    code, figures, errors = run_post(tmp_path, "krummenacher_stability")
+    assert code != 0
+    assert figures == {}
+    assert "no vector" in errors
 
 
 # ------------------------------------------------------------------------------
