@@ -47,7 +47,7 @@ Ikrum  0 sense dc 0 ac 0
 * Newton fails from scratch on this amplifier, and so does the transient
 * operating point that ngspice falls back on. Each case therefore first runs
 * a 100 us transient from rest with the supply present, which enables the
-* amplifier as a wake does. The last values of every named node become the
+* amplifier as a first enable does. The last values of every named node become the
 * node sets of the case (alterparam and reset), and Newton then converges on
 * the settled state in a few iterations. A named node that is missing here
 * leaves Newton to find it alone, and with the bias nodes left out it fails.
@@ -130,6 +130,7 @@ Ikrum  0 sense dc 0 ac 0
 + v(xamp.xkrum.t3)={nk_t3} v(xamp.xkrum.tb)={nk_tb}
 
 .control
+* loop signals and the named nodes
 save vkrum#branch acq acqk acqkn acqn en ib in lg lgn out sense xdac.pref
 + xamp.hold xamp.hold_n xamp.lg xamp.lg_n xamp.off xamp.on xamp.prech xamp.prech_n
 + xamp.vbk xamp.vbk6 xamp.vbp xamp.vcn xamp.vcp xamp.vref xamp.xcore.x
@@ -182,42 +183,42 @@ foreach acquire 0 1
       set settled_hold = $&value
       foreach node acq acqk acqkn acqn en ib in lg lgn out sense
         let value = v({$node})[last]
-        set ns = $&value
-        alterparam nt_{$node} = $ns
+        set volts = $&value
+        alterparam nt_{$node} = $volts
       end
       foreach node pref
         let value = v(xdac.{$node})[last]
-        set ns = $&value
-        alterparam nd_{$node} = $ns
+        set volts = $&value
+        alterparam nd_{$node} = $volts
       end
       foreach node hold hold_n lg lg_n off on prech prech_n vbk vbk6 vbp vcn vcp
 +       vref
         let value = v(xamp.{$node})[last]
-        set ns = $&value
-        alterparam np_{$node} = $ns
+        set volts = $&value
+        alterparam np_{$node} = $volts
       end
       foreach node x y
         let value = v(xamp.xcore.{$node})[last]
-        set ns = $&value
-        alterparam nc_{$node} = $ns
+        set volts = $&value
+        alterparam nc_{$node} = $volts
       end
       foreach node cap lgb mid n1
         let value = v(xamp.xrange.{$node})[last]
-        set ns = $&value
-        alterparam nr_{$node} = $ns
+        set volts = $&value
+        alterparam nr_{$node} = $volts
       end
       foreach node a1 a2 b6o bkg bkq bp1 bpf bpg cn1 cp1 d6 done done_n end_n
 +       f6d f6m g6 g6r h1 kbs kd kfd kfm kg ko kr kt l6 l6c lc lcs lp lq p1 pg qf qs
 +       qsm rd ro rsm rt rxs s6 tacq tacqm tramp vb vrr vrs vx vxb
         let value = v(xamp.xbias.{$node})[last]
-        set ns = $&value
-        alterparam nb_{$node} = $ns
+        set volts = $&value
+        alterparam nb_{$node} = $volts
       end
       foreach node c1 c2 c3 cd cu hb hc hnode hs j2 j3 k1 k2 k3 kb kd kq kr ks
 +       nc r62 r63 s6b s61 s62 s63 t1 t2 t3 tb
         let value = v(xamp.xkrum.{$node})[last]
-        set ns = $&value
-        alterparam nk_{$node} = $ns
+        set volts = $&value
+        alterparam nk_{$node} = $volts
       end
       reset
 
