@@ -757,3 +757,53 @@ The boost path is the next share. Its dummy load diode (Mdd) pulls hb near
 vdd while gated, and the wide boost device whose gate follows out leaks
 from hb into the sense node at zero gate voltage. A switch in series with
 the dummy diode, opened while gated, would remove about 9.6 nA.
+
+32. Settled operating points for the Krummenacher stability testbench
+=====================================================================
+
+The node sets of note 24 were copied from a transient of an earlier circuit,
+and on the revision with the longer pair and the follower-driven bias lines
+Newton, gmin and source stepping failed at tt. The transient operating point
+that ngspice then tried started from the values of the failed iterations and
+stopped with a time step too small. Three other ways were tried and dropped.
+A hold node tied through a large inductor to a swept source still left
+Newton failing at most tie voltages, a ramped supply gave no enable edge and
+left vref and out far from their levels after 80 us, and an operating point
+after a settled transient does not start from the transient's last state.
+Node sets on the krum_fb and top-level nodes alone (64 nodes) also failed,
+because Newton needs the bias_gate nodes too.
+
+Each case now runs a 100 us transient from rest with the supply present and
+the enable pin driven, and the last value of each of 114 named nodes
+becomes a node set (alterparam and reset) for the operating point that the
+AC analyses use. Nothing is added to the circuit. The post step refuses a
+case whose operating point differs from the end of its transient by more
+than 2 mV on out or on the hold node. A corner takes one to two minutes.
+
+The sign-off run of the krum_fb configuration (krum_fb extracted, the other
+blocks as schematics) gives the following margins in degrees.
+
+===========  =====  =========  ========
+case         tt     slow_cold  fast_hot
+===========  =====  =========  ========
+hg_krum0     72.72  74.33      68.04
+hg_krum10    69.09  71.26      65.59
+lg_krum0     64.61  65.81      64.02
+lg_krum10    62.38  65.54      61.63
+hg_acq0      73.10  73.58      69.87
+hg_acq10     57.07  53.75      62.69
+lg_acq0      61.74  62.15      63.56
+lg_acq10     55.70  56.47      57.81
+===========  =====  =========  ========
+
+The break at sense is not one-way. Mba drains into sense while Mbb's gate
+sits on it, and in the acquisition state Mcu and Mcds join sense to the
+input, so two local loops close on the cell side of the break. The double
+injection still gives the return ratio of the node while the ratio r =
+(Tv + 1)/(Ti + 1) stays above -1. It lies between -0.31 and -0.81 at 100 Hz
+in the active state and between -0.70 and -0.83 in the acquisition state,
+and near the 0.7 to 1.3 MHz crossing the loop gain and the voltage ratio
+agree within about 2.5 deg. The -180 deg reading of note 24 does not occur
+on this revision. Bringing Mba's drain and the clamp's sense-side terminals
+out on a pin of their own, joined to out in the top level, would make the
+break one-way.
