@@ -831,7 +831,7 @@ error                       tt      slow_cold  fast_hot
 ==========================  ======  =========  ========
 first enable, before (mV)   5.9     13.6       2.2
 first enable, now (mV)      0.058   0.056      0.009
-warm wake, before (mV)      1.37    n/a        n/a
+warm wake, before (mV)      1.37    0.96       0.94
 warm wake, now (mV)         0.14    0.067      0.084
 ==========================  ======  =========  ========
 
