@@ -811,33 +811,26 @@ break one-way.
 33. Settling of the vref chain
 ==============================
 
-The vref chain of twelve 0.3 x 3 um devices at 25 nA (note 29) settled with
-a time constant of about 1.3 us at slow_cold, and vref was 13.6 mV off 2.5
-us after a first enable. A pre-charge copy does not help by itself, because
-a replica at the same current density and length has the same time
-constant, whatever its width. At a fixed voltage the time constant of such a
-chain grows with the square of its length, so the chain is now made of
-devices twice as wide and half as long (two 0.3 x 1.5 um fingers each), fed
-with 100 nA. That keeps the gate area, and so the matching, of the 3 um
-chain and makes it four times faster. The pair replica has forty fingers
-for the same current density, and the pre-charge copy runs at twice the
-main chain's current with the old pre-charge devices.
+The vref chain of twelve 0.3 x 3 um devices at 25 nA (note 29) settles with
+a time constant of about 1.3 us at slow_cold, and vref is 13.6 mV off 2.5 us
+after a first enable. A pre-charge copy does not help by itself, because a
+replica at the same current density and length has the same time constant,
+whatever its width. At a fixed voltage the time constant of such a chain
+grows with the square of its length.
 
-The bias_start testbench (signoff sim, schematic) gives the following vref
-errors.
-
-==========================  ======  =========  ========
-error                       tt      slow_cold  fast_hot
-==========================  ======  =========  ========
-first enable, before (mV)   5.9     13.6       2.2
-first enable, now (mV)      0.058   0.056      0.009
-warm wake, before (mV)      1.37    0.96       0.94
-warm wake, now (mV)         0.14    0.067      0.084
-==========================  ======  =========  ========
-
-The shorter devices have a higher threshold, so vref rose from 0.354 to
-0.375 V at tt, and the baseline at fast_hot from 0.258 to 0.271 V. In the
-same runs the high-gain linearity at fast_hot went from 1.70 to 1.45 %, the
-low-gain linearity at slow_cold from 1.94 to 2.68 % (limit 5 %, the larger
-swing meets the PMOS cascode earlier at 1.08 V), and the enabled power at tt
-from 12.86 to 12.96 uW. The wake testbench at tt gives 1.39 mV and 0.004 %.
+A chain of devices twice as wide and half as long (two 0.3 x 1.5 um fingers
+each) at 100 nA keeps the gate area, and so the matching, and is four times
+faster. With it the bias_start testbench gave first-enable vref errors of
+0.058, 0.056 and 0.009 mV and warm errors of 0.14, 0.067 and 0.084 mV at
+tt, slow_cold and fast_hot (signoff sim, schematic), against 5.9, 13.6 and
+2.2 mV and 1.37, 0.96 and 0.94 mV before. The shorter devices have a higher
+threshold, so vref rose from 0.354 to 0.375 V at tt and from 0.300 to 0.317
+V at fast_hot, and the low-gain linearity at slow_cold went from 1.94 to
+2.68 %. The wake testbench at fast_hot, however, gave 6.82 mV of baseline
+error against the 5 mV limit (3.37 mV before), and 7.24 mV with the
+pre-charge copy at eight times the main chain's current. During the wake
+vref overshoots by 9 mV in pre-charge and the boost learns the hold node
+against it, and the higher baseline moves the held state. The change was
+taken back, and both vref rows stay open in the pending list. A chain whose
+voltage stays at the 3 um chain's value (more devices of 1.5 um) is the next
+step.

@@ -32,16 +32,16 @@ T {twenty pair units at the pair's current density hold the replica drain at Vx}
 T {the line is held while gated behind two switches in series, so that the} 300 4180 0 0 0.35 0.35 {}
 T {generator's restart and the off-leakage of one switch do not reach it} 300 4200 0 0 0.35 0.35 {}
 T {vbk6, twenty M6 units at 50 nA, line held while gated} 300 4420 0 0 0.35 0.35 {}
-T {vref, forty pair units at 100 nA over a
+T {vref, ten pair units at 25 nA over a
 self-cascode Vx} 490 4910 0 0 0.25 0.25 {}
-T {twelve units in series set vref itself (0.34 V at tt), two 1.5 um fingers} 300 5060 0 0 0.35 0.35 {}
-T {each: the gate area of 3 um units at four times the current, for four times the speed} 300 5080 0 0 0.35 0.35 {}
+T {twelve units in series set vref itself (0.34 V at tt), 3 um long for} 300 5060 0 0 0.35 0.35 {}
+T {about 1.2 mV of vref sigma and the vref window of the long pair} 300 5080 0 0 0.35 0.35 {}
 T {sampled at the end of pre-charge and held on 0.15 pF while gated} 300 5680 0 0 0.35 0.35 {}
 T {acquisition timer, 25 nA into 110 fF up to the inverter threshold} 300 5980 0 0 0.35 0.35 {}
 T {two stacked 1 um fingers, so the leg copies the mirror at half its current} 300 6000 0 0 0.35 0.35 {}
 T {acq_n = NAND(hold_n, end_n, prech_n), so acq rises only after prech has fallen and} 300 6490 0 0 0.35 0.35 {}
 T {falls with hold_n at gate-off, before either timer resets} 300 6510 0 0 0.35 0.35 {}
-T {vref pre-charge, two more replica chains at twice the current, so} 300 7000 0 0 0.35 0.35 {}
+T {vref pre-charge, eight more replica chains at eight times the current, so} 300 7000 0 0 0.35 0.35 {}
 T {vb settles at vref itself and leaves vrr without a step when pre-charge ends} 300 7020 0 0 0.35 0.35 {}
 T {vcp leg cut while gated, because the long lv NMOS still conducts} 300 7950 0 0 0.35 0.35 {}
 T {nanoamperes at zero gate voltage at fast_hot, with vcp pulled to vdd by Mcpu} 300 7970 0 0 0.35 0.35 {}
@@ -261,7 +261,7 @@ C {devices/lab_pin.sym} 990 2340 3 0 {name=l151 lab=bkq}
 C {devices/lab_pin.sym} 950 2310 0 0 {name=l152 lab=pg}
 C {devices/lab_pin.sym} 990 2280 1 0 {name=l153 lab=qs}
 C {devices/lab_pin.sym} 990 2310 0 1 {name=l154 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1170 2310 0 0 {name=Mqr w=2u l=2u ng=4 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1170 2310 0 0 {name=Mqr w=0.5u l=2u model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1190 2340 3 0 {name=l155 lab=vrr}
 C {devices/lab_pin.sym} 1150 2310 0 0 {name=l156 lab=pg}
 C {devices/lab_pin.sym} 1190 2280 1 0 {name=l157 lab=qs}
@@ -370,67 +370,67 @@ C {devices/lab_pin.sym} 1050 4520 0 1 {name=l236 lab=vdd}
 C {sg13g2_pr/cap_cmim.sym} 680 4740 0 0 {name=C6 w=10u l=10u model=cap_cmim spiceprefix=X}
 C {devices/lab_pin.sym} 680 4710 1 0 {name=l237 lab=vbk6}
 C {devices/lab_pin.sym} 680 4770 3 0 {name=l238 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 370 4940 0 0 {name=Mrp w=12u l=1u ng=40 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 370 4940 0 0 {name=Mrp w=3u l=1u ng=10 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 390 4910 1 0 {name=l239 lab=vrr}
 C {devices/lab_pin.sym} 350 4940 0 0 {name=l240 lab=vrr}
 C {devices/lab_pin.sym} 390 4970 3 0 {name=l241 lab=vx}
 C {devices/lab_pin.sym} 390 4940 0 1 {name=l242 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 370 5160 0 0 {name=Mrx1 w=0.6u l=1.5u ng=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 370 5160 0 0 {name=Mrx1 w=0.3u l=3u model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 390 5130 1 0 {name=l243 lab=vx}
 C {devices/lab_pin.sym} 350 5160 0 0 {name=l244 lab=vrr}
 C {devices/lab_pin.sym} 390 5190 3 0 {name=l245 lab=x1}
 C {devices/lab_pin.sym} 390 5160 0 1 {name=l246 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 580 5160 0 0 {name=Mrx2 w=0.6u l=1.5u ng=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 580 5160 0 0 {name=Mrx2 w=0.3u l=3u model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 600 5130 1 0 {name=l247 lab=x1}
 C {devices/lab_pin.sym} 560 5160 0 0 {name=l248 lab=vrr}
 C {devices/lab_pin.sym} 600 5190 3 0 {name=l249 lab=x2}
 C {devices/lab_pin.sym} 600 5160 0 1 {name=l250 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 790 5160 0 0 {name=Mrx3 w=0.6u l=1.5u ng=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 790 5160 0 0 {name=Mrx3 w=0.3u l=3u model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 810 5130 1 0 {name=l251 lab=x2}
 C {devices/lab_pin.sym} 770 5160 0 0 {name=l252 lab=vrr}
 C {devices/lab_pin.sym} 810 5190 3 0 {name=l253 lab=x3}
 C {devices/lab_pin.sym} 810 5160 0 1 {name=l254 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 5160 0 0 {name=Mrx4 w=0.6u l=1.5u ng=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 5160 0 0 {name=Mrx4 w=0.3u l=3u model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1020 5130 1 0 {name=l255 lab=x3}
 C {devices/lab_pin.sym} 980 5160 0 0 {name=l256 lab=vrr}
 C {devices/lab_pin.sym} 1020 5190 3 0 {name=l257 lab=x4}
 C {devices/lab_pin.sym} 1020 5160 0 1 {name=l258 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1210 5160 0 0 {name=Mrx5 w=0.6u l=1.5u ng=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1210 5160 0 0 {name=Mrx5 w=0.3u l=3u model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1230 5130 1 0 {name=l259 lab=x4}
 C {devices/lab_pin.sym} 1190 5160 0 0 {name=l260 lab=vrr}
 C {devices/lab_pin.sym} 1230 5190 3 0 {name=l261 lab=x5}
 C {devices/lab_pin.sym} 1230 5160 0 1 {name=l262 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1420 5160 0 0 {name=Mrx6 w=0.6u l=1.5u ng=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1420 5160 0 0 {name=Mrx6 w=0.3u l=3u model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1440 5130 1 0 {name=l263 lab=x5}
 C {devices/lab_pin.sym} 1400 5160 0 0 {name=l264 lab=vrr}
 C {devices/lab_pin.sym} 1440 5190 3 0 {name=l265 lab=x6}
 C {devices/lab_pin.sym} 1440 5160 0 1 {name=l266 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 370 5350 0 0 {name=Mrx7 w=0.6u l=1.5u ng=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 370 5350 0 0 {name=Mrx7 w=0.3u l=3u model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 390 5320 1 0 {name=l267 lab=x6}
 C {devices/lab_pin.sym} 350 5350 0 0 {name=l268 lab=vrr}
 C {devices/lab_pin.sym} 390 5380 3 0 {name=l269 lab=x7}
 C {devices/lab_pin.sym} 390 5350 0 1 {name=l270 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 580 5350 0 0 {name=Mrx8 w=0.6u l=1.5u ng=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 580 5350 0 0 {name=Mrx8 w=0.3u l=3u model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 600 5320 1 0 {name=l271 lab=x7}
 C {devices/lab_pin.sym} 560 5350 0 0 {name=l272 lab=vrr}
 C {devices/lab_pin.sym} 600 5380 3 0 {name=l273 lab=x8}
 C {devices/lab_pin.sym} 600 5350 0 1 {name=l274 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 790 5350 0 0 {name=Mrx9 w=0.6u l=1.5u ng=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 790 5350 0 0 {name=Mrx9 w=0.3u l=3u model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 810 5320 1 0 {name=l275 lab=x8}
 C {devices/lab_pin.sym} 770 5350 0 0 {name=l276 lab=vrr}
 C {devices/lab_pin.sym} 810 5380 3 0 {name=l277 lab=x9}
 C {devices/lab_pin.sym} 810 5350 0 1 {name=l278 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 5350 0 0 {name=Mrx10 w=0.6u l=1.5u ng=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 5350 0 0 {name=Mrx10 w=0.3u l=3u model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1020 5320 1 0 {name=l279 lab=x9}
 C {devices/lab_pin.sym} 980 5350 0 0 {name=l280 lab=vrr}
 C {devices/lab_pin.sym} 1020 5380 3 0 {name=l281 lab=x10}
 C {devices/lab_pin.sym} 1020 5350 0 1 {name=l282 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1210 5350 0 0 {name=Mrx11 w=0.6u l=1.5u ng=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1210 5350 0 0 {name=Mrx11 w=0.3u l=3u model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1230 5320 1 0 {name=l283 lab=x10}
 C {devices/lab_pin.sym} 1190 5350 0 0 {name=l284 lab=vrr}
 C {devices/lab_pin.sym} 1230 5380 3 0 {name=l285 lab=x11}
 C {devices/lab_pin.sym} 1230 5350 0 1 {name=l286 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1420 5350 0 0 {name=Mrx12 w=0.6u l=1.5u ng=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1420 5350 0 0 {name=Mrx12 w=0.3u l=3u model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1440 5320 1 0 {name=l287 lab=x11}
 C {devices/lab_pin.sym} 1400 5350 0 0 {name=l288 lab=vrr}
 C {devices/lab_pin.sym} 1440 5380 3 0 {name=l289 lab=rxs}
@@ -531,62 +531,62 @@ C {devices/lab_pin.sym} 1050 7100 1 0 {name=l367 lab=vb}
 C {devices/lab_pin.sym} 1010 7130 0 0 {name=l368 lab=vb}
 C {devices/lab_pin.sym} 1050 7160 3 0 {name=l369 lab=vxb}
 C {devices/lab_pin.sym} 1050 7130 0 1 {name=l370 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 370 7390 0 0 {name=Mrxb1 w=1.2u l=1.5u ng=4 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 370 7390 0 0 {name=Mrxb1 w=2.4u l=3u ng=8 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 390 7360 1 0 {name=l371 lab=vxb}
 C {devices/lab_pin.sym} 350 7390 0 0 {name=l372 lab=vb}
 C {devices/lab_pin.sym} 390 7420 3 0 {name=l373 lab=xb1}
 C {devices/lab_pin.sym} 390 7390 0 1 {name=l374 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 590 7390 0 0 {name=Mrxb2 w=1.2u l=1.5u ng=4 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 590 7390 0 0 {name=Mrxb2 w=2.4u l=3u ng=8 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 610 7360 1 0 {name=l375 lab=xb1}
 C {devices/lab_pin.sym} 570 7390 0 0 {name=l376 lab=vb}
 C {devices/lab_pin.sym} 610 7420 3 0 {name=l377 lab=xb2}
 C {devices/lab_pin.sym} 610 7390 0 1 {name=l378 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 810 7390 0 0 {name=Mrxb3 w=1.2u l=1.5u ng=4 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 810 7390 0 0 {name=Mrxb3 w=2.4u l=3u ng=8 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 830 7360 1 0 {name=l379 lab=xb2}
 C {devices/lab_pin.sym} 790 7390 0 0 {name=l380 lab=vb}
 C {devices/lab_pin.sym} 830 7420 3 0 {name=l381 lab=xb3}
 C {devices/lab_pin.sym} 830 7390 0 1 {name=l382 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1030 7390 0 0 {name=Mrxb4 w=1.2u l=1.5u ng=4 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1030 7390 0 0 {name=Mrxb4 w=2.4u l=3u ng=8 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1050 7360 1 0 {name=l383 lab=xb3}
 C {devices/lab_pin.sym} 1010 7390 0 0 {name=l384 lab=vb}
 C {devices/lab_pin.sym} 1050 7420 3 0 {name=l385 lab=xb4}
 C {devices/lab_pin.sym} 1050 7390 0 1 {name=l386 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1250 7390 0 0 {name=Mrxb5 w=1.2u l=1.5u ng=4 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1250 7390 0 0 {name=Mrxb5 w=2.4u l=3u ng=8 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1270 7360 1 0 {name=l387 lab=xb4}
 C {devices/lab_pin.sym} 1230 7390 0 0 {name=l388 lab=vb}
 C {devices/lab_pin.sym} 1270 7420 3 0 {name=l389 lab=xb5}
 C {devices/lab_pin.sym} 1270 7390 0 1 {name=l390 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1470 7390 0 0 {name=Mrxb6 w=1.2u l=1.5u ng=4 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1470 7390 0 0 {name=Mrxb6 w=2.4u l=3u ng=8 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1490 7360 1 0 {name=l391 lab=xb5}
 C {devices/lab_pin.sym} 1450 7390 0 0 {name=l392 lab=vb}
 C {devices/lab_pin.sym} 1490 7420 3 0 {name=l393 lab=xb6}
 C {devices/lab_pin.sym} 1490 7390 0 1 {name=l394 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 370 7650 0 0 {name=Mrxb7 w=1.2u l=1.5u ng=4 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 370 7650 0 0 {name=Mrxb7 w=2.4u l=3u ng=8 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 390 7620 1 0 {name=l395 lab=xb6}
 C {devices/lab_pin.sym} 350 7650 0 0 {name=l396 lab=vb}
 C {devices/lab_pin.sym} 390 7680 3 0 {name=l397 lab=xb7}
 C {devices/lab_pin.sym} 390 7650 0 1 {name=l398 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 590 7650 0 0 {name=Mrxb8 w=1.2u l=1.5u ng=4 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 590 7650 0 0 {name=Mrxb8 w=2.4u l=3u ng=8 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 610 7620 1 0 {name=l399 lab=xb7}
 C {devices/lab_pin.sym} 570 7650 0 0 {name=l400 lab=vb}
 C {devices/lab_pin.sym} 610 7680 3 0 {name=l401 lab=xb8}
 C {devices/lab_pin.sym} 610 7650 0 1 {name=l402 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 810 7650 0 0 {name=Mrxb9 w=1.2u l=1.5u ng=4 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 810 7650 0 0 {name=Mrxb9 w=2.4u l=3u ng=8 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 830 7620 1 0 {name=l403 lab=xb8}
 C {devices/lab_pin.sym} 790 7650 0 0 {name=l404 lab=vb}
 C {devices/lab_pin.sym} 830 7680 3 0 {name=l405 lab=xb9}
 C {devices/lab_pin.sym} 830 7650 0 1 {name=l406 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1030 7650 0 0 {name=Mrxb10 w=1.2u l=1.5u ng=4 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1030 7650 0 0 {name=Mrxb10 w=2.4u l=3u ng=8 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1050 7620 1 0 {name=l407 lab=xb9}
 C {devices/lab_pin.sym} 1010 7650 0 0 {name=l408 lab=vb}
 C {devices/lab_pin.sym} 1050 7680 3 0 {name=l409 lab=xb10}
 C {devices/lab_pin.sym} 1050 7650 0 1 {name=l410 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1250 7650 0 0 {name=Mrxb11 w=1.2u l=1.5u ng=4 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1250 7650 0 0 {name=Mrxb11 w=2.4u l=3u ng=8 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1270 7620 1 0 {name=l411 lab=xb10}
 C {devices/lab_pin.sym} 1230 7650 0 0 {name=l412 lab=vb}
 C {devices/lab_pin.sym} 1270 7680 3 0 {name=l413 lab=xb11}
 C {devices/lab_pin.sym} 1270 7650 0 1 {name=l414 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1470 7650 0 0 {name=Mrxb12 w=1.2u l=1.5u ng=4 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1470 7650 0 0 {name=Mrxb12 w=2.4u l=3u ng=8 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1490 7620 1 0 {name=l415 lab=xb11}
 C {devices/lab_pin.sym} 1450 7650 0 0 {name=l416 lab=vb}
 C {devices/lab_pin.sym} 1490 7680 3 0 {name=l417 lab=vss}
