@@ -77,9 +77,10 @@ Ikrum  0 sense dc 0 ac 0
 .nodeset v(xamp.xcore.x)={nc_x} v(xamp.xcore.y)={nc_y}
 
 * range_sw
-.param nr_cap=0 nr_lgb=0 nr_mid=0 nr_n1=0
+.param nr_cap=0 nr_lgb=0 nr_mid=0 nr_n1=0 nr_n2=0
 .nodeset v(xamp.xrange.cap)={nr_cap} v(xamp.xrange.lgb)={nr_lgb}
 + v(xamp.xrange.mid)={nr_mid} v(xamp.xrange.n1)={nr_n1}
++ v(xamp.xrange.n2)={nr_n2}
 
 * bias_gate
 .param nb_a1=0 nb_a2=0 nb_b6o=0 nb_bkg=0 nb_bkq=0 nb_bp1=0 nb_bpf=0 nb_bpg=0
@@ -135,6 +136,7 @@ save vkrum#branch acq acqk acqkn acqn en ib in lg lgn out sense xdac.pref
 + xamp.hold xamp.hold_n xamp.lg xamp.lg_n xamp.off xamp.on xamp.prech xamp.prech_n
 + xamp.vbk xamp.vbk6 xamp.vbp xamp.vcn xamp.vcp xamp.vref xamp.xcore.x
 + xamp.xcore.y xamp.xrange.cap xamp.xrange.lgb xamp.xrange.mid xamp.xrange.n1
++ xamp.xrange.n2
 + xamp.xbias.a1 xamp.xbias.a2 xamp.xbias.b6o xamp.xbias.bkg xamp.xbias.bkq
 + xamp.xbias.bp1 xamp.xbias.bpf xamp.xbias.bpg xamp.xbias.cn1 xamp.xbias.cp1
 + xamp.xbias.d6 xamp.xbias.done xamp.xbias.done_n xamp.xbias.end_n
@@ -202,7 +204,7 @@ foreach acquire 0 1
         set volts = $&value
         alterparam nc_{$node} = $volts
       end
-      foreach node cap lgb mid n1
+      foreach node cap lgb mid n1 n2
         let value = v(xamp.xrange.{$node})[last]
         set volts = $&value
         alterparam nr_{$node} = $volts
