@@ -72,10 +72,11 @@ proc device_cell {kind w l nf} {
 # ------------------------------------------------------------------------------
 # Device rows
 # ------------------------------------------------------------------------------
-# Each entry is: kind w l nf {strip nets, left to right} gate net. The
-# widths are those of one finger. Rows are listed bottom to top, NMOS first,
-# The pair row and the M4 row meet across the well edge, so that the input
-# stays short, and the rows that carry sense sit next to each other.
+# Each entry is: kind w l nf {strip nets, left to right} gate net, and
+# optionally "down" for a gate taken into the channel below. The widths are
+# those of one finger. Rows are listed bottom to top, NMOS first. The pair
+# row and the M4 row meet across the well edge, so that the input stays
+# short, and the rows that carry sense sit next to each other.
 set dummy {nmos 0.3 1 1 {vss vss} vss}
 
 set row_boost_tail_a [list \
@@ -104,19 +105,25 @@ set row_switch [list \
     {nmos 5.6  5    1 {c1 vss} vbk} \
     {nmos 11.2 5    1 {c3 vss} vbk}]
 
-# Unit pairs side by side between dummies, then the feedback clamp
-set pair_a  {{in t1} {in t2} {in t3}}
-set pair_b  {{t1 hs} {t2 hs} {t3 hs}}
+# Unit pairs side by side between dummies, then the feedback clamp. Every
+# pin of a net that follows out (sense, the pair tails) leaves the pair row
+# downwards into the boost channel, and cu and cd are joined on Metal1 beside
+# their devices, so that the input track above the row is crossed by quiet
+# nets only. Any fF from the input to those nets adds to the 6 fF feedback
+# capacitor.
+set pair_a  {{t1 in} {t2 in} {t3 in}}
+set pair_b  {{hs t1} {hs t2} {hs t3}}
 set row_pair [list $dummy]
 foreach a $pair_a b $pair_b {
-    lappend row_pair [list nmos 0.3 1 1 $a vref] [list nmos 0.3 1 1 $b sense] $dummy
+    lappend row_pair [list nmos 0.3 1 1 $b sense down] [list nmos 0.3 1 1 $a vref] $dummy
 }
 lappend row_pair \
-    {nmos 0.3  0.5  1 {sense cu} sense} \
-    {nmos 0.3  0.13 1 {cu in} acq} \
-    {nmos 0.3  0.5  1 {in cd} in} \
-    {nmos 0.3  0.13 1 {cd sense} acq} \
+    {nmos 0.3  0.13 1 {in cu} acq} \
+    {nmos 0.3  0.5  1 {cu sense} sense down} \
+    {nmos 0.3  0.13 1 {sense cd} acq} \
+    {nmos 0.3  0.5  1 {cd in} in} \
     {nmos 0.15 0.13 1 {in in} acq_n}
+set links_pair {cu local cd local t1 down t2 down t3 down sense down}
 
 # Boost pair as two halves of five fingers each, ABBA between dummies, with
 # the outer halves mirrored so that both devices share one centroid. The bus
@@ -144,7 +151,8 @@ set row_unit_load [list \
     {pmos 1    0.5  1 {s63 r63} lg_n} \
     {pmos 0.15 0.13 1 {r63 vdd} hold} \
     {pmos 0.15 0.13 1 {hs hnode} hold} \
-    {pmos 0.15 0.13 1 {kr hs} hold_n}]
+    {pmos 0.15 0.13 1 {kr hs} hold_n} \
+    {pmos 0.15 10   1 {kr vdd} kr}]
 
 set row_boost_load_a [list \
     {pmos 2    5    5 {s6b hb s6b hb s6b hb} vbk6} \
@@ -158,13 +166,13 @@ set row_boost_load_b [list \
     {pmos 2    5    5 {hb s6b hb s6b hb s6b} vbk6} \
     {pmos 0.15 10   1 {kd vdd} kd}]
 
-# M4 between its replicas, all with the same orientation
-set row_hold [list \
-    {pmos 0.15 10 1 {kr vdd} kr} \
-    {pmos 0.15 10 1 {in vdd} hnode} \
-    {pmos 1.05 10 1 {nc vdd} hnode}]
+# M4 among the seven fingers of its clamp replica, in two rows, all with the
+# same orientation and finger width, so that the replica keeps M4's threshold
+set replica {pmos 0.15 10 1 {nc vdd} hnode}
+set row_hold [list $replica {pmos 0.15 10 1 {in vdd} hnode} $replica $replica]
+set row_hold_b [list $replica $replica $replica $replica]
 
-set rows {boost_tail_a boost_tail_b tail switch boost pair hold unit_load boost_load_a boost_load_b}
+set rows {boost_tail_a boost_tail_b tail switch boost pair hold hold_b unit_load boost_load_a boost_load_b}
 set first_pmos hold
 
 # ------------------------------------------------------------------------------
@@ -176,12 +184,20 @@ set first_pmos hold
 set gap      1.0
 set pitch    0.5
 set pins     {}
+set links    {}
 
+# A linked net's strips in a row are joined on Metal1 just above the active
+# area, well below the lowest track of the channel. A local one stays there,
+# and a down one takes one Metal2 riser beside its last strip into the
+# channel below, clear of the gate riser of the device to its left.
 proc place_row {row channel y_top {draw 1}} {
-    global gap pins
+    global gap pins links tracks
     set x 0.0
+    set joined {}
+    set y_pad  [expr {$y_top + 0.45}]
+    set y_link [expr {$y_top + 0.2}]
     foreach entry $row {
-        lassign $entry kind w l nf strips gate
+        lassign $entry kind w l nf strips gate side
         set finger [expr {$l + 0.38}]
         set half   [expr {$nf * $finger / 2.0 + 0.15}]
         set shift  [expr {$w >= 0.3 ? 0.095 : [narrow_long $w $l] ? 0.1 : 0.135}]
@@ -200,7 +216,6 @@ proc place_row {row channel y_top {draw 1}} {
         # Each strap then takes one Metal2 riser to the channel. Long devices
         # keep a riser a strip, since their straps would run side by side
         # for tens of microns.
-        set y_pad [expr {$y_top + 0.45}]
         set y_upper [expr {$y_pad + 0.55}]
         set lower [lindex $strips 0]
         set strapped [expr {$nf > 1 && $finger < 1.5}]
@@ -209,6 +224,13 @@ proc place_row {row channel y_top {draw 1}} {
             set x_strip [expr {$x_mid + ($k - $nf / 2.0) * $finger}]
             set net [lindex $strips $k]
             set y_via [expr {$strapped && $net ne $lower ? $y_upper : $y_pad}]
+            if {!$strapped && [dict exists $links $net]} {
+                dict lappend joined $net $x_strip
+                if {$draw} {
+                    rect metal1 [expr {$x_strip - 0.13}] [expr {$y_top - 0.2}] [expr {$x_strip + 0.13}] [expr {$y_link + 0.15}]
+                }
+                continue
+            }
             if {$draw} {
                 rect metal1 [expr {$x_strip - 0.13}] [expr {$y_top - 0.2}] [expr {$x_strip + 0.13}] [expr {$y_via + 0.15}]
                 square via1 $x_strip $y_via 0.1
@@ -245,11 +267,47 @@ proc place_row {row channel y_top {draw 1}} {
             square metal1 $x_gate $y_bar 0.15
             square via1 $x_gate $y_bar 0.1
         }
-        lappend pins [list $channel $gate $x_gate $y_bar]
+        if {$side eq "down"} {
+            drop $channel $gate $x_gate $y_bar $draw
+        } else {
+            lappend pins [list $channel $gate $x_gate $y_bar]
+        }
 
         set x [expr {$x + 2 * $half + $gap}]
     }
+
+    dict for {net xs} $joined {
+        set x0 [tcl::mathfunc::min {*}$xs]
+        set x1 [tcl::mathfunc::max {*}$xs]
+        if {$draw} {
+            rect metal1 [expr {$x0 - 0.13}] [expr {$y_link - 0.15}] [expr {$x1 + 0.13}] [expr {$y_link + 0.15}]
+            box values [expr {$x0 - 0.1}]um [expr {$y_link - 0.1}]um [expr {$x0 + 0.1}]um [expr {$y_link + 0.1}]um
+            label $net c metal1
+        }
+        if {[dict get $links $net] eq "down"} {
+            set x_riser [expr {$x1 - 0.2}]
+            if {$draw} {
+                square via1 $x_riser $y_link 0.1
+            }
+            drop $channel $net $x_riser $y_link $draw
+        }
+    }
     return $x
+}
+
+# A pin taken into the channel below: listed there while the rows are
+# measured, and drawn as a Metal2 riser down to its track once that channel
+# is routed.
+proc drop {channel net x y draw} {
+    global pins tracks
+    set below [expr {$channel - 1}]
+    if {!$draw} {
+        lappend pins [list $below $net $x down]
+        return
+    }
+    set y_track [dict get [dict get $tracks $below] $net]
+    rect metal2 [expr {$x - 0.1}] [expr {$y_track - 0.15}] [expr {$x + 0.1}] [expr {$y + 0.15}]
+    square via2 $x $y_track 0.1
 }
 
 # ------------------------------------------------------------------------------
@@ -266,8 +324,15 @@ set x_columns -1.0
 set channel 0
 set widths {}
 foreach name $rows {
+    set links [expr {[info exists links_$name] ? [set links_$name] : {}}]
     lappend widths [place_row [set row_$name] $channel 0.0 0]
     incr channel
+}
+set dropped {}
+foreach pin $pins {
+    if {[lindex $pin 3] eq "down"} {
+        lappend dropped $pin
+    }
 }
 
 set reach {}
@@ -331,7 +396,7 @@ foreach item [lsort -real -index 1 $wanted] {
     lappend placed [list $x_try $low $high $net]
 }
 set columns [dict keys $column_at]
-set pins {}
+set pins $dropped
 
 proc column_x {net} {
     global column_at
@@ -357,18 +422,18 @@ proc route_channel {channel y_base} {
         }
     }
 
-    # A vss track shields the whole input track from the level above it,
-    # because tracks of nets that follow out (cu, sense, the pair tails)
-    # would otherwise land there, and every 0.1 fF from the input to them
-    # adds 1.7 % to the 6 fF feedback capacitor.
+    # The level above the input track is left empty over its whole length,
+    # because every 0.1 fF from the input to a net that follows out adds
+    # 1.7 % to the 6 fF feedback capacitor, and every fF to ground about
+    # 0.1 % more.
+    set clear {}
     if {[dict exists $spans in]} {
         lassign [dict get $spans in] x0 x1
-        if {[dict exists $spans vss]} {
-            lassign [dict get $spans vss] v0 v1
-            set x0 [expr {min($x0, $v0)}]
-            set x1 [expr {max($x1, $v1)}]
+        if {"in" in $columns} {
+            set x0 [expr {min($x0, [column_x in])}]
+            set x1 [expr {max($x1, [column_x in])}]
         }
-        dict set spans vss [list $x0 [expr {$x1 + 0.3}]]
+        set clear [list "" [expr {$x0 - 0.7}] [expr {$x1 + 0.7}]]
     }
 
     set order {}
@@ -383,23 +448,63 @@ proc route_channel {channel y_base} {
     }
     set order [lsort -real -index 1 $order]
 
-    # The input takes the lowest level and vss the next, so that the input
-    # track has no signal track beside it. The other quiet nets come next
-    # and the control lines last, so that other tracks lie between them.
+    # The input takes the lowest level, then vss. The other quiet nets come
+    # next and the control lines last, so that other tracks lie between
+    # them.
+    # Nets dropped from the row above come last, those with no pin below
+    # at the very top, so that no riser going up meets one coming down.
     global quiet loud
-    set groups {{} {} {} {} {}}
+    set up {}
+    set down {}
+    foreach pin $pins {
+        lassign $pin where net x y
+        if {$where != $channel} continue
+        if {$y eq "down"} {
+            lappend down $net
+        } else {
+            lappend up $net
+        }
+    }
+    set groups {{} {} {} {} {} {} {}}
     foreach item $order {
         set net [lindex $item 0]
-        set group [expr {$net eq "in" ? 0 : $net eq "vss" ? 1 : $net in $quiet ? 2 : $net in $loud ? 4 : 3}]
+        if {$net in $down} {
+            set group [expr {$net in $up ? 5 : 6}]
+        } else {
+            set group [expr {$net eq "in" ? 0 : $net eq "vss" ? 1 : $net in $quiet ? 2 : $net in $loud ? 4 : 3}]
+        }
         lset groups $group [concat [lindex $groups $group] [list $item]]
+        if {$net eq "in"} {
+            lset groups $group [concat [lindex $groups $group] [list $clear]]
+        }
     }
     set order [concat {*}$groups]
 
+    # Over the dropped tracks, which follow out, a vss track runs under the
+    # whole row above, whose input drains lie just over it.
+    set x_drop {}
+    foreach pin $pins {
+        lassign $pin where net x y
+        if {$where == $channel && $y eq "down"} {
+            lappend x_drop $x
+        }
+    }
+    if {[llength $x_drop]} {
+        lappend order [list shield [expr {[column_x vss] - 0.2}] [expr {[tcl::mathfunc::max {*}$x_drop] + 1.0}]]
+    }
+
     set ends {}
     set levels {}
+    set floor 0
+    set last_group -1
     foreach item $order {
         lassign $item net x0 x1
-        set level 0
+        set group [expr {$net eq "shield" ? 7 : $net in $down ? ($net in $up ? 5 : 6) : 0}]
+        if {$group != $last_group && $group > 0} {
+            set floor [llength $ends]
+        }
+        set last_group $group
+        set level $floor
         while {$level < [llength $ends] && [lindex $ends $level] + 0.5 > $x0} {
             incr level
         }
@@ -409,8 +514,13 @@ proc route_channel {channel y_base} {
             lset ends $level $x1
         }
         set y [expr {$y_base + $level * $pitch}]
-        dict set levels $net $y
+        if {$net eq ""} continue
         rect metal3 $x0 [expr {$y - 0.1}] $x1 [expr {$y + 0.1}]
+        if {$net eq "shield"} {
+            square via3 [column_x vss] $y 0.1
+            continue
+        }
+        dict set levels $net $y
         if {$net in $columns} {
             square via3 [column_x $net] $y 0.1
         }
@@ -418,7 +528,7 @@ proc route_channel {channel y_base} {
 
     foreach pin $pins {
         lassign $pin where net x y
-        if {$where != $channel} continue
+        if {$where != $channel || $y eq "down"} continue
         set y_track [dict get $levels $net]
         rect metal2 [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] [expr {$y_track + 0.15}]
         square via2 $x $y_track 0.1
@@ -473,6 +583,7 @@ foreach name $rows {
         set y_floor [expr {$y_tap_n + 0.6}]
     }
     set y_top [expr {$y_floor + [row_depth $row]}]
+    set links [expr {[info exists links_$name] ? [set links_$name] : {}}]
     place_row $row $channel $y_top
     dict set row_top $name $y_top
     if {$name eq "boost"} {

@@ -20,7 +20,9 @@ full-scale hit moves its current little} 510 1500 0 0 0.25 0.25 {}
 T {PMOS hold switch, so the held node leaks only towards vdd} 300 1650 0 0 0.35 0.35 {}
 T {Pre-charge clamps on the hold node} 300 1890 0 0 0.35 0.35 {}
 T {lower clamp: M4 replica against 0.8 IK/2, pulls the node down only} 300 1910 0 0 0.35 0.35 {}
-T {replica seven M4 wide (one finger sets a lower clamp level than seven) and sink seven times 0.8 IK/2, so nc settles within pre-charge at slow_cold} 300 1930 0 0 0.25 0.25 {}
+T {replica of seven M4 fingers (a single wide finger has a lower threshold and lifts the clamp level above 0.8 IK/2 at fast_hot)} 300 1930 0 0 0.25 0.25 {}
+T {and sink seven times 0.8 IK/2, so nc settles within pre-charge at slow_cold} 300 1950 0 0 0.25 0.25 {}
+T {replica fingers 2 to 7, each as wide and long as M4} 1680 1930 0 0 0.25 0.25 {}
 T {Sense-node keeper} 300 2350 0 0 0.35 0.35 {}
 T {While held, hs sits on an M4 replica at 10 nA, so closing the hold switch} 300 2370 0 0 0.35 0.35 {}
 T {shares almost no charge with the held node.} 300 2390 0 0 0.35 0.35 {}
@@ -164,7 +166,7 @@ C {devices/lab_pin.sym} 400 1760 0 1 {name=l96 lab=vdd}
 C {sg13g2_pr/cap_cmim.sym} 940 1760 0 0 {name=Chold w=18.2u l=18.2u model=cap_cmim spiceprefix=X}
 C {devices/lab_pin.sym} 940 1730 1 0 {name=l97 lab=hc}
 C {devices/lab_pin.sym} 940 1790 3 0 {name=l98 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 390 2000 0 0 {name=M4r w=1.05u l=10u model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 390 2000 0 0 {name=M4r1 w=0.15u l=10u model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 410 2030 3 0 {name=l99 lab=nc}
 C {devices/lab_pin.sym} 370 2000 0 0 {name=l100 lab=hnode}
 C {devices/lab_pin.sym} 410 1970 1 0 {name=l101 lab=vdd}
@@ -219,12 +221,6 @@ C {devices/lab_pin.sym} 650 2710 3 0 {name=l139 lab=kr}
 C {devices/lab_pin.sym} 610 2680 0 0 {name=l140 lab=hold_n}
 C {devices/lab_pin.sym} 650 2650 1 0 {name=l141 lab=hs}
 C {devices/lab_pin.sym} 650 2680 0 1 {name=l142 lab=vdd}
-C {devices/capa.sym} 320 2920 0 0 {name=Cwire_hs value=2f lvs_ignore=true}
-C {devices/lab_pin.sym} 320 2890 1 0 {name=l143 lab=hs}
-C {devices/lab_pin.sym} 320 2950 3 0 {name=l144 lab=vss}
-C {devices/capa.sym} 450 2920 0 0 {name=Cwire_hnode value=1f lvs_ignore=true}
-C {devices/lab_pin.sym} 450 2890 1 0 {name=l145 lab=hnode}
-C {devices/lab_pin.sym} 450 2950 3 0 {name=l146 lab=vss}
 T {series rhigh, 0.18 Mohm, puts a zero near 0.1 us into the hold loop} 1200 1650 0 0 0.25 0.25 {}
 C {sg13g2_pr/rhigh.sym} 1200 1760 0 0 {name=Rz w=0.5u l=60u model=rhigh body=vss spiceprefix=X}
 C {devices/lab_pin.sym} 1200 1730 1 0 {name=l201 lab=hnode}
@@ -334,18 +330,33 @@ C {devices/lab_pin.sym} 1300 3820 1 0 {name=l275 lab=in}
 C {devices/lab_pin.sym} 1260 3850 0 0 {name=l276 lab=acq_n}
 C {devices/lab_pin.sym} 1300 3880 3 0 {name=l277 lab=in}
 C {devices/lab_pin.sym} 1300 3850 0 1 {name=l278 lab=vss}
-C {devices/capa.sym} 580 2920 0 0 {name=Cwire_hb value=1f lvs_ignore=true}
-C {devices/lab_pin.sym} 580 2890 1 0 {name=l279 lab=hb}
-C {devices/lab_pin.sym} 580 2950 3 0 {name=l280 lab=vss}
-C {devices/capa.sym} 710 2920 0 0 {name=Cwire_tb value=1f lvs_ignore=true}
-C {devices/lab_pin.sym} 710 2890 1 0 {name=l281 lab=tb}
-C {devices/lab_pin.sym} 710 2950 3 0 {name=l282 lab=vss}
-C {devices/capa.sym} 840 2920 0 0 {name=Cwire_kd value=0.5f lvs_ignore=true}
-C {devices/lab_pin.sym} 840 2890 1 0 {name=l283 lab=kd}
-C {devices/lab_pin.sym} 840 2950 3 0 {name=l284 lab=vss}
-C {devices/capa.sym} 970 2920 0 0 {name=Cwire_cu value=0.5f lvs_ignore=true}
-C {devices/lab_pin.sym} 970 2890 1 0 {name=l285 lab=cu}
-C {devices/lab_pin.sym} 970 2950 3 0 {name=l286 lab=vss}
-C {devices/capa.sym} 1100 2920 0 0 {name=Cwire_cd value=0.5f lvs_ignore=true}
-C {devices/lab_pin.sym} 1100 2890 1 0 {name=l287 lab=cd}
-C {devices/lab_pin.sym} 1100 2950 3 0 {name=l288 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 2000 0 0 {name=M4r2 w=0.15u l=10u model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1720 2030 3 0 {name=l400 lab=nc}
+C {devices/lab_pin.sym} 1680 2000 0 0 {name=l401 lab=hnode}
+C {devices/lab_pin.sym} 1720 1970 1 0 {name=l402 lab=vdd}
+C {devices/lab_pin.sym} 1720 2000 0 1 {name=l403 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 2000 0 0 {name=M4r3 w=0.15u l=10u model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1920 2030 3 0 {name=l404 lab=nc}
+C {devices/lab_pin.sym} 1880 2000 0 0 {name=l405 lab=hnode}
+C {devices/lab_pin.sym} 1920 1970 1 0 {name=l406 lab=vdd}
+C {devices/lab_pin.sym} 1920 2000 0 1 {name=l407 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 2000 0 0 {name=M4r4 w=0.15u l=10u model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2120 2030 3 0 {name=l408 lab=nc}
+C {devices/lab_pin.sym} 2080 2000 0 0 {name=l409 lab=hnode}
+C {devices/lab_pin.sym} 2120 1970 1 0 {name=l410 lab=vdd}
+C {devices/lab_pin.sym} 2120 2000 0 1 {name=l411 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 2000 0 0 {name=M4r5 w=0.15u l=10u model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2320 2030 3 0 {name=l412 lab=nc}
+C {devices/lab_pin.sym} 2280 2000 0 0 {name=l413 lab=hnode}
+C {devices/lab_pin.sym} 2320 1970 1 0 {name=l414 lab=vdd}
+C {devices/lab_pin.sym} 2320 2000 0 1 {name=l415 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2500 2000 0 0 {name=M4r6 w=0.15u l=10u model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2520 2030 3 0 {name=l416 lab=nc}
+C {devices/lab_pin.sym} 2480 2000 0 0 {name=l417 lab=hnode}
+C {devices/lab_pin.sym} 2520 1970 1 0 {name=l418 lab=vdd}
+C {devices/lab_pin.sym} 2520 2000 0 1 {name=l419 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 2000 0 0 {name=M4r7 w=0.15u l=10u model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2720 2030 3 0 {name=l420 lab=nc}
+C {devices/lab_pin.sym} 2680 2000 0 0 {name=l421 lab=hnode}
+C {devices/lab_pin.sym} 2720 1970 1 0 {name=l422 lab=vdd}
+C {devices/lab_pin.sym} 2720 2000 0 1 {name=l423 lab=vdd}
