@@ -99,8 +99,6 @@ set row_switch [list \
     {nmos 1    0.5  1 {t3 j3} lg} \
     {nmos 0.15 0.13 1 {j3 k3} hold_n} \
     {nmos 0.15 0.13 1 {kq vss} prech} \
-    {nmos 0.15 0.13 1 {nc c1} prech} \
-    {nmos 0.15 0.13 1 {nc c2} prech} \
     {nmos 0.5  0.5  1 {c2 c3} lg} \
     {nmos 5.6  5    1 {c1 vss} vbk} \
     {nmos 11.2 5    1 {c3 vss} vbk}]
@@ -122,7 +120,9 @@ lappend row_pair \
     {nmos 0.3  0.5  1 {cu sense} sense down} \
     {nmos 0.3  0.13 1 {sense cd} acq} \
     {nmos 0.3  0.5  1 {cd in} in} \
-    {nmos 0.15 0.13 1 {in in} acq_n}
+    {nmos 0.15 0.13 1 {in in} acq_n} \
+    {nmos 0.15 0.13 1 {nc c1} prech} \
+    {nmos 0.15 0.13 1 {nc c2} prech}
 set links_pair {cu local cd local t1 down t2 down t3 down sense down}
 
 # Boost pair as two halves of five fingers each, ABBA between dummies, with
@@ -159,18 +159,21 @@ set row_boost_load_a [list \
     {pmos 0.3  0.13 1 {hb hnode} acq_n} \
     {pmos 0.15 0.13 1 {hnode hnode} acq} \
     {pmos 0.3  0.13 1 {kd hb} acq} \
-    {pmos 0.3  0.13 1 {s6b vdd} off} \
-    {pmos 0.3  0.5  1 {vss hnode} nc}]
+    {pmos 0.3  0.13 1 {s6b vdd} off}]
 
 set row_boost_load_b [list \
     {pmos 2    5    5 {hb s6b hb s6b hb s6b} vbk6} \
     {pmos 0.15 10   1 {kd vdd} kd}]
 
 # M4 among the seven fingers of its clamp replica, in two rows, all with the
-# same orientation and finger width, so that the replica keeps M4's threshold
+# same orientation and finger width, so that the replica keeps M4's threshold.
+# The replica node nc must stay small, because at the first enable at
+# slow_cold it falls within pre-charge only by sharing charge with the sink
+# drains c1 and c2, so its switches sit at the end of the pair row and the
+# clamp Mpd beside the replica.
 set replica {pmos 0.15 10 1 {nc vdd} hnode}
 set row_hold [list $replica {pmos 0.15 10 1 {in vdd} hnode} $replica $replica]
-set row_hold_b [list $replica $replica $replica $replica]
+set row_hold_b [list $replica $replica $replica $replica {pmos 0.3 0.5 1 {vss hnode} nc}]
 
 set rows {boost_tail_a boost_tail_b tail switch boost pair hold hold_b unit_load boost_load_a boost_load_b}
 set first_pmos hold
@@ -351,9 +354,24 @@ set column_at {}
 foreach net $fixed {
     dict set column_at $net [expr {$x_columns - 0.6 * [lsearch $fixed $net]}]
 }
+# The input column stands over M4's drain and the nc column over its
+# switches, so that the long tracks of both stay in one channel each.
+set column_row {in hold nc pair}
 set wanted {}
 dict for {net span} $reach {
     lassign $span low high sum count
+    if {[dict exists $column_row $net]} {
+        set own [lsearch $rows [dict get $column_row $net]]
+        set sum 0.0
+        set count 0
+        foreach pin $pins {
+            lassign $pin channel name x
+            if {$name eq $net && $channel == $own} {
+                set sum [expr {$sum + $x}]
+                incr count
+            }
+        }
+    }
     if {$high > $low && $net ni $fixed} {
         lappend wanted [list $net [expr {$sum / $count}] $low $high]
     }
@@ -427,13 +445,15 @@ proc route_channel {channel y_base} {
     # 1.7 % to the 6 fF feedback capacitor, and every fF to ground about
     # 0.1 % more.
     set clear {}
-    if {[dict exists $spans in]} {
-        lassign [dict get $spans in] x0 x1
-        if {"in" in $columns} {
-            set x0 [expr {min($x0, [column_x in])}]
-            set x1 [expr {max($x1, [column_x in])}]
+    foreach net {in nc} {
+        if {[dict exists $spans $net]} {
+            lassign [dict get $spans $net] x0 x1
+            if {$net in $columns} {
+                set x0 [expr {min($x0, [column_x $net])}]
+                set x1 [expr {max($x1, [column_x $net])}]
+            }
+            dict set clear $net [list "" [expr {$x0 - 0.7}] [expr {$x1 + 0.7}]]
         }
-        set clear [list "" [expr {$x0 - 0.7}] [expr {$x1 + 0.7}]]
     }
 
     set order {}
@@ -448,9 +468,9 @@ proc route_channel {channel y_base} {
     }
     set order [lsort -real -index 1 $order]
 
-    # The input takes the lowest level, then vss. The other quiet nets come
-    # next and the control lines last, so that other tracks lie between
-    # them.
+    # The input and nc take the lowest levels, each with an empty level
+    # above it, then vss. The other quiet nets come next and the control
+    # lines last, so that other tracks lie between them.
     # Nets dropped from the row above come last, those with no pin below
     # at the very top, so that no riser going up meets one coming down.
     global quiet loud
@@ -465,17 +485,17 @@ proc route_channel {channel y_base} {
             lappend up $net
         }
     }
-    set groups {{} {} {} {} {} {} {}}
+    set groups {{} {} {} {} {} {} {} {}}
     foreach item $order {
         set net [lindex $item 0]
         if {$net in $down} {
-            set group [expr {$net in $up ? 5 : 6}]
+            set group [expr {$net in $up ? 6 : 7}]
         } else {
-            set group [expr {$net eq "in" ? 0 : $net eq "vss" ? 1 : $net in $quiet ? 2 : $net in $loud ? 4 : 3}]
+            set group [expr {$net eq "in" ? 0 : $net eq "nc" ? 1 : $net eq "vss" ? 2 : $net in $quiet ? 3 : $net in $loud ? 5 : 4}]
         }
         lset groups $group [concat [lindex $groups $group] [list $item]]
-        if {$net eq "in"} {
-            lset groups $group [concat [lindex $groups $group] [list $clear]]
+        if {[dict exists $clear $net]} {
+            lset groups $group [concat [lindex $groups $group] [list [dict get $clear $net]]]
         }
     }
     set order [concat {*}$groups]
