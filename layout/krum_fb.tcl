@@ -122,7 +122,9 @@ lappend row_pair \
     {nmos 0.3  0.5  1 {cd in} in} \
     {nmos 0.15 0.13 1 {in in} acq_n} \
     {nmos 0.15 0.13 1 {nc c1} prech} \
-    {nmos 0.15 0.13 1 {nc c2} prech}
+    {nmos 0.15 0.13 1 {c1 nc} acq} \
+    {nmos 0.15 0.13 1 {nc c2} prech} \
+    {nmos 0.15 0.13 1 {c2 nc} acq}
 set links_pair {cu local cd local t1 down t2 down t3 down sense down}
 
 # Boost pair as two halves of five fingers each, ABBA between dummies, with
@@ -470,7 +472,9 @@ proc route_channel {channel y_base} {
 
     # The input and nc take the lowest levels, each with an empty level
     # above it, then vss. The other quiet nets come next and the control
-    # lines last, so that other tracks lie between them.
+    # lines last, so that other tracks lie between them. tb, which follows
+    # out, takes the lowest level of the boost channel, over the sense
+    # straps of the boost pair.
     # Nets dropped from the row above come last, those with no pin below
     # at the very top, so that no riser going up meets one coming down.
     global quiet loud
@@ -491,7 +495,7 @@ proc route_channel {channel y_base} {
         if {$net in $down} {
             set group [expr {$net in $up ? 6 : 7}]
         } else {
-            set group [expr {$net eq "in" ? 0 : $net eq "nc" ? 1 : $net eq "vss" ? 2 : $net in $quiet ? 3 : $net in $loud ? 5 : 4}]
+            set group [expr {$net in {in tb} ? 0 : $net eq "nc" ? 1 : $net eq "vss" ? 2 : $net in $quiet ? 3 : $net in $loud ? 5 : 4}]
         }
         lset groups $group [concat [lindex $groups $group] [list $item]]
         if {[dict exists $clear $net]} {
@@ -501,7 +505,8 @@ proc route_channel {channel y_base} {
     set order [concat {*}$groups]
 
     # Over the dropped tracks, which follow out, a vss track runs under the
-    # whole row above, whose input drains lie just over it.
+    # whole row above, whose input drains lie just over it, with an empty
+    # level between.
     set x_drop {}
     foreach pin $pins {
         lassign $pin where net x y
@@ -510,7 +515,8 @@ proc route_channel {channel y_base} {
         }
     }
     if {[llength $x_drop]} {
-        lappend order [list shield [expr {[column_x vss] - 0.2}] [expr {[tcl::mathfunc::max {*}$x_drop] + 1.0}]]
+        set x_end [expr {[tcl::mathfunc::max {*}$x_drop] + 1.0}]
+        lappend order [list "" [expr {[column_x vss] - 0.2}] $x_end] [list shield [expr {[column_x vss] - 0.2}] $x_end]
     }
 
     set ends {}
@@ -519,7 +525,7 @@ proc route_channel {channel y_base} {
     set last_group -1
     foreach item $order {
         lassign $item net x0 x1
-        set group [expr {$net eq "shield" ? 7 : $net in $down ? ($net in $up ? 5 : 6) : 0}]
+        set group [expr {$net in {shield ""} ? 7 : $net in $down ? ($net in $up ? 5 : 6) : 0}]
         if {$group != $last_group && $group > 0} {
             set floor [llength $ends]
         }
