@@ -125,7 +125,7 @@ lappend row_pair \
     {nmos 0.15 0.13 1 {c1 nc} acq} \
     {nmos 0.15 0.13 1 {nc c2} prech} \
     {nmos 0.15 0.13 1 {c2 nc} acq}
-set links_pair {cu local cd local t1 down t2 down t3 down sense down}
+set links_pair {cu local cd local t1 down t2 down t3 down sense down hs drop}
 
 # Boost pair as two halves of five fingers each, ABBA between dummies, with
 # the outer halves mirrored so that both devices share one centroid. The bus
@@ -190,19 +190,25 @@ set gap      1.0
 set pitch    0.5
 set pins     {}
 set links    {}
+set joins    {}
 
 # A linked net's strips in a row are joined on Metal1 just above the active
 # area, well below the lowest track of the channel. A local one stays there,
 # and a down one takes one Metal2 riser beside its last strip into the
-# channel below, clear of the gate riser of the device to its left.
+# channel below, clear of the gate riser of the device to its left. A drop
+# net takes a Metal2 riser straight down from each of its strips.
 proc place_row {row channel y_top {draw 1}} {
-    global gap pins links tracks
+    global gap pins links tracks joins
     set x 0.0
     set joined {}
     set y_pad  [expr {$y_top + 0.45}]
     set y_link [expr {$y_top + 0.2}]
     foreach entry $row {
         lassign $entry kind w l nf strips gate side
+        if {$kind eq "space"} {
+            set x [expr {$x + $w}]
+            continue
+        }
         set finger [expr {$l + 0.38}]
         set half   [expr {$nf * $finger / 2.0 + 0.15}]
         set shift  [expr {$w >= 0.3 ? 0.095 : [narrow_long $w $l] ? 0.1 : 0.135}]
@@ -229,6 +235,14 @@ proc place_row {row channel y_top {draw 1}} {
             set x_strip [expr {$x_mid + ($k - $nf / 2.0) * $finger}]
             set net [lindex $strips $k]
             set y_via [expr {$strapped && $net ne $lower ? $y_upper : $y_pad}]
+            if {!$strapped && [dict exists $links $net] && [dict get $links $net] eq "drop"} {
+                if {$draw} {
+                    rect metal1 [expr {$x_strip - 0.13}] [expr {$y_top - 0.2}] [expr {$x_strip + 0.13}] [expr {$y_link + 0.15}]
+                    square via1 $x_strip $y_link 0.1
+                }
+                drop $channel $net $x_strip $y_link $draw
+                continue
+            }
             if {!$strapped && [dict exists $links $net]} {
                 dict lappend joined $net $x_strip
                 if {$draw} {
@@ -282,8 +296,12 @@ proc place_row {row channel y_top {draw 1}} {
     }
 
     dict for {net xs} $joined {
+        if {[dict get $links $net] eq "drop"} continue
         set x0 [tcl::mathfunc::min {*}$xs]
         set x1 [tcl::mathfunc::max {*}$xs]
+        if {[dict get $links $net] eq "down"} {
+            dict lappend joins $channel [list $x0 $x1]
+        }
         if {$draw} {
             rect metal1 [expr {$x0 - 0.13}] [expr {$y_link - 0.15}] [expr {$x1 + 0.13}] [expr {$y_link + 0.15}]
             box values [expr {$x0 - 0.1}]um [expr {$y_link - 0.1}]um [expr {$x0 + 0.1}]um [expr {$y_link + 0.1}]um
@@ -357,8 +375,10 @@ foreach net $fixed {
     dict set column_at $net [expr {$x_columns - 0.6 * [lsearch $fixed $net]}]
 }
 # The input column stands over M4's drain and the nc column over its
-# switches, so that the long tracks of both stay in one channel each.
+# switches, so that the long tracks of both stay in one channel each. The hs
+# column stands left of the input track, which it would otherwise cross.
 set column_row {in hold nc pair}
+set column_fixed {hs 0.6}
 set wanted {}
 dict for {net span} $reach {
     lassign $span low high sum count
@@ -373,6 +393,10 @@ dict for {net span} $reach {
                 incr count
             }
         }
+    }
+    if {[dict exists $column_fixed $net]} {
+        set sum [dict get $column_fixed $net]
+        set count 1
     }
     if {$high > $low && $net ni $fixed} {
         lappend wanted [list $net [expr {$sum / $count}] $low $high]
@@ -429,7 +453,7 @@ proc column_x {net} {
 # Tracks of a channel share a level where their spans leave room; a column
 # net's track reaches its column.
 proc route_channel {channel y_base} {
-    global pins columns pitch
+    global pins columns pitch joins
     set spans {}
     foreach pin $pins {
         lassign $pin where net x y
@@ -456,6 +480,25 @@ proc route_channel {channel y_base} {
             }
             dict set clear $net [list "" [expr {$x0 - 0.7}] [expr {$x1 + 0.7}]]
         }
+    }
+
+    # The Metal1 joins of nets that follow out lie just under the input
+    # track, so each gets a short vss piece on the lowest level, which
+    # pushes the input track one level up, and a Metal2 strap from the
+    # piece to the vss track. No other track may use the levels under the
+    # input track.
+    set pieces {}
+    if {[dict exists $spans in] && [dict exists $joins $channel]} {
+        foreach join [lsort -unique [dict get $joins $channel]] {
+            lassign $join x0 x1
+            lappend pieces [list piece [expr {$x0 - 0.6}] [expr {$x1 + 0.6}]]
+        }
+        lassign [dict get $spans vss] v0 v1
+        foreach piece $pieces {
+            set v0 [expr {min($v0, [lindex $piece 1])}]
+            set v1 [expr {max($v1, [lindex $piece 2])}]
+        }
+        dict set spans vss [list $v0 $v1]
     }
 
     set order {}
@@ -490,6 +533,7 @@ proc route_channel {channel y_base} {
         }
     }
     set groups {{} {} {} {} {} {} {} {}}
+
     foreach item $order {
         set net [lindex $item 0]
         if {$net in $down} {
@@ -502,7 +546,7 @@ proc route_channel {channel y_base} {
             lset groups $group [concat [lindex $groups $group] [list [dict get $clear $net]]]
         }
     }
-    set order [concat {*}$groups]
+    set order [concat $pieces {*}$groups]
 
     # Over the dropped tracks, which follow out, a vss track runs under the
     # whole row above, whose input drains lie just over it, with an empty
@@ -521,6 +565,7 @@ proc route_channel {channel y_base} {
 
     set ends {}
     set levels {}
+    set straps {}
     set floor 0
     set last_group -1
     foreach item $order {
@@ -539,6 +584,11 @@ proc route_channel {channel y_base} {
         } else {
             lset ends $level $x1
         }
+        if {$net eq "in"} {
+            for {set below 0} {$below < $level} {incr below} {
+                lset ends $below [expr {max([lindex $ends $below], $x1 + 0.2)}]
+            }
+        }
         set y [expr {$y_base + $level * $pitch}]
         if {$net eq ""} continue
         rect metal3 $x0 [expr {$y - 0.1}] $x1 [expr {$y + 0.1}]
@@ -546,10 +596,22 @@ proc route_channel {channel y_base} {
             square via3 [column_x vss] $y 0.1
             continue
         }
+        if {$net eq "piece"} {
+            lappend straps [list [expr {($x0 + $x1) / 2.0}] $y]
+            continue
+        }
         dict set levels $net $y
         if {$net in $columns} {
             square via3 [column_x $net] $y 0.1
         }
+    }
+
+    foreach strap $straps {
+        lassign $strap x y
+        set y_vss [dict get $levels vss]
+        rect metal2 [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] [expr {$y_vss + 0.15}]
+        square via2 $x $y 0.1
+        square via2 $x $y_vss 0.1
     }
 
     foreach pin $pins {
@@ -571,6 +633,7 @@ proc route_channel {channel y_base} {
 proc row_depth {row} {
     set depth 0
     foreach entry $row {
+        if {[lindex $entry 0] eq "space"} continue
         set w [lindex $entry 1]
         set depth [expr {max($depth, $w < 0.3 ? 0.3 : $w)}]
     }
@@ -602,6 +665,12 @@ set row_top   {}
 set channel   0
 foreach name $rows {
     set row [set row_$name]
+    # A substrate tap strip under the switch row keeps every NMOS within
+    # 20 um of a tie (LU.b).
+    if {$name eq "switch"} {
+        set y_tap_mid [expr {$y_floor + 0.3}]
+        set y_floor [expr {$y_tap_mid + 0.6}]
+    }
     if {$name eq $first_pmos} {
         set y_well  [expr {$y_floor + 2.0}]
         set y_tap_n [expr {$y_well + 0.9}]
@@ -637,7 +706,7 @@ foreach net $columns {
         }
     }
     switch $net {
-        vss   { lappend ys $y_tap_low $y_tap_p }
+        vss   { lappend ys $y_tap_low $y_tap_mid $y_tap_p }
         vdd   { lappend ys $y_tap_n $y_tap_top }
     }
     set x [column_x $net]
@@ -670,6 +739,7 @@ proc ntap {y x_end} {
 set x_right_n [expr {$right_n + 0.5}]
 rect nwell $x_left $y_well $x_right [expr {$y_tap_top + 0.8}]
 ptap $y_tap_low $x_right_n
+ptap $y_tap_mid $x_right_n
 ptap $y_tap_p $x_right
 ntap $y_tap_n $x_right
 ntap $y_tap_top $x_right
