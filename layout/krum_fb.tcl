@@ -122,9 +122,7 @@ lappend row_pair \
     {nmos 0.3  0.5  1 {cd in} in} \
     {nmos 0.15 0.13 1 {in in} acq_n} \
     {nmos 0.15 0.13 1 {nc c1} prech} \
-    {nmos 0.15 0.13 1 {c1 nc} acq} \
-    {nmos 0.15 0.13 1 {nc c2} prech} \
-    {nmos 0.15 0.13 1 {c2 nc} acq}
+    {nmos 0.15 0.13 1 {c2 nc} prech}
 set links_pair {cu local cd local t1 down t2 down t3 down sense down hs drop}
 
 # Boost pair as two halves of five fingers each, ABBA between dummies, with
@@ -173,9 +171,12 @@ set row_boost_load_b [list \
 # slow_cold it falls within pre-charge only by sharing charge with the sink
 # drains c1 and c2, so its switches sit at the end of the pair row and the
 # clamp Mpd beside the replica.
-set replica {pmos 0.15 10 1 {nc vdd} hnode}
-set row_hold [list $replica {pmos 0.15 10 1 {in vdd} hnode} $replica $replica]
-set row_hold_b [list $replica $replica $replica $replica {pmos 0.3 0.5 1 {vss hnode} nc}]
+set replica_l {pmos 0.15 10 1 {vdd nc} hnode}
+set replica_r {pmos 0.15 10 1 {nc vdd} hnode}
+set row_hold [list $replica_l $replica_r $replica_l {pmos 0.15 10 1 {in vdd} hnode}]
+set row_hold_b [list $replica_l $replica_r $replica_l $replica_r {pmos 0.3 0.5 1 {vss hnode} nc}]
+set links_hold {nc up}
+set links_hold_b {nc up}
 
 set rows {boost_tail_a boost_tail_b tail switch boost pair hold hold_b unit_load boost_load_a boost_load_b}
 set first_pmos hold
@@ -196,7 +197,8 @@ set joins    {}
 # area, well below the lowest track of the channel. A local one stays there,
 # and a down one takes one Metal2 riser beside its last strip into the
 # channel below, clear of the gate riser of the device to its left. A drop
-# net takes a Metal2 riser straight down from each of its strips.
+# net takes a Metal2 riser straight down from each of its strips, and an up
+# net one riser up from each pair of facing strips.
 proc place_row {row channel y_top {draw 1}} {
     global gap pins links tracks joins
     set x 0.0
@@ -297,6 +299,10 @@ proc place_row {row channel y_top {draw 1}} {
 
     dict for {net xs} $joined {
         if {[dict get $links $net] eq "drop"} continue
+        if {[dict get $links $net] eq "up"} {
+            join_up $channel $net [lsort -real $xs] $y_link $y_pad $draw
+            continue
+        }
         set x0 [tcl::mathfunc::min {*}$xs]
         set x1 [tcl::mathfunc::max {*}$xs]
         if {[dict get $links $net] eq "down"} {
@@ -316,6 +322,32 @@ proc place_row {row channel y_top {draw 1}} {
         }
     }
     return $x
+}
+
+# Strips of an up net that face each other across one gap are joined on
+# Metal1 and leave by one riser, and a lone strip keeps its own.
+proc join_up {channel net xs y_link y_pad draw} {
+    global pins
+    set groups {}
+    set group {}
+    foreach x $xs {
+        if {[llength $group] && $x - [lindex $group end] > 2.0} {
+            lappend groups $group
+            set group {}
+        }
+        lappend group $x
+    }
+    lappend groups $group
+    foreach group $groups {
+        set x0 [lindex $group 0]
+        set x1 [lindex $group end]
+        if {$draw} {
+            rect metal1 [expr {$x0 - 0.13}] [expr {$y_link - 0.15}] [expr {$x1 + 0.13}] [expr {$y_link + 0.15}]
+            rect metal1 [expr {$x0 - 0.13}] $y_link [expr {$x0 + 0.13}] [expr {$y_pad + 0.15}]
+            square via1 $x0 $y_pad 0.1
+        }
+        lappend pins [list $channel $net $x0 $y_pad]
+    }
 }
 
 # A pin taken into the channel below: listed there while the rows are

@@ -360,14 +360,3 @@ C {devices/lab_pin.sym} 2720 2030 3 0 {name=l420 lab=nc}
 C {devices/lab_pin.sym} 2680 2000 0 0 {name=l421 lab=hnode}
 C {devices/lab_pin.sym} 2720 1970 1 0 {name=l422 lab=vdd}
 C {devices/lab_pin.sym} 2720 2000 0 1 {name=l423 lab=vdd}
-T {sinks also switched in during acquisition, when vbk has settled; at the first enable at slow_cold vbk is not up within pre-charge} 560 2080 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 620 2140 0 0 {name=Mca w=0.15u l=0.13u model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 640 2110 1 0 {name=l430 lab=nc}
-C {devices/lab_pin.sym} 600 2140 0 0 {name=l431 lab=acq}
-C {devices/lab_pin.sym} 640 2170 3 0 {name=l432 lab=c1}
-C {devices/lab_pin.sym} 640 2140 0 1 {name=l433 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1060 2140 0 0 {name=Mca2 w=0.15u l=0.13u model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1080 2110 1 0 {name=l434 lab=nc}
-C {devices/lab_pin.sym} 1040 2140 0 0 {name=l435 lab=acq}
-C {devices/lab_pin.sym} 1080 2170 3 0 {name=l436 lab=c2}
-C {devices/lab_pin.sym} 1080 2140 0 1 {name=l437 lab=vss}
