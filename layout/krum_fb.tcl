@@ -441,7 +441,7 @@ set loud  {acq acq_n hold hold_n prech on off lg lg_n}
 
 proc column_space {net other} {
     global quiet loud
-    if {$net eq "in" || $other eq "in"} {
+    if {$net in {in hnode nc} || $other in {in hnode nc}} {
         return 1.75
     }
     if {($net in $quiet && $other in $loud) || ($net in $loud && $other in $quiet)} {
