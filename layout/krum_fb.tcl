@@ -247,8 +247,9 @@ proc place_row {row channel y_top {draw 1}} {
             }
             if {!$strapped && [dict exists $links $net]} {
                 dict lappend joined $net $x_strip
+                set y_join [expr {[dict get $links $net] eq "up" ? $y_pad : $y_link}]
                 if {$draw} {
-                    rect metal1 [expr {$x_strip - 0.13}] [expr {$y_top - 0.2}] [expr {$x_strip + 0.13}] [expr {$y_link + 0.15}]
+                    rect metal1 [expr {$x_strip - 0.13}] [expr {$y_top - 0.2}] [expr {$x_strip + 0.13}] [expr {$y_join + 0.15}]
                 }
                 continue
             }
@@ -300,7 +301,7 @@ proc place_row {row channel y_top {draw 1}} {
     dict for {net xs} $joined {
         if {[dict get $links $net] eq "drop"} continue
         if {[dict get $links $net] eq "up"} {
-            join_up $channel $net [lsort -real $xs] $y_link $y_pad $draw
+            join_up $channel $net [lsort -real $xs] $y_pad $draw
             continue
         }
         set x0 [tcl::mathfunc::min {*}$xs]
@@ -325,8 +326,9 @@ proc place_row {row channel y_top {draw 1}} {
 }
 
 # Strips of an up net that face each other across one gap are joined on
-# Metal1 and leave by one riser, and a lone strip keeps its own.
-proc join_up {channel net xs y_link y_pad draw} {
+# Metal1 at the pad level and leave by one riser, and a lone strip keeps its
+# own.
+proc join_up {channel net xs y_pad draw} {
     global pins
     set groups {}
     set group {}
@@ -342,8 +344,7 @@ proc join_up {channel net xs y_link y_pad draw} {
         set x0 [lindex $group 0]
         set x1 [lindex $group end]
         if {$draw} {
-            rect metal1 [expr {$x0 - 0.13}] [expr {$y_link - 0.15}] [expr {$x1 + 0.13}] [expr {$y_link + 0.15}]
-            rect metal1 [expr {$x0 - 0.13}] $y_link [expr {$x0 + 0.13}] [expr {$y_pad + 0.15}]
+            rect metal1 [expr {$x0 - 0.13}] [expr {$y_pad - 0.15}] [expr {$x1 + 0.13}] [expr {$y_pad + 0.15}]
             square via1 $x0 $y_pad 0.1
         }
         lappend pins [list $channel $net $x0 $y_pad]
