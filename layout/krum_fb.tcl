@@ -72,10 +72,11 @@ proc device_cell {kind w l nf} {
 # ------------------------------------------------------------------------------
 # Device rows
 # ------------------------------------------------------------------------------
-# Each entry is: kind w l nf {strip nets, left to right} gate net. The
-# widths are those of one finger. Rows are listed bottom to top, NMOS first,
-# The pair row and the M4 row meet across the well edge, so that the input
-# stays short, and the rows that carry sense sit next to each other.
+# Each entry is: kind w l nf {strip nets, left to right} gate net, and
+# optionally "down" for a gate taken into the channel below. The widths are
+# those of one finger. Rows are listed bottom to top, NMOS first. The pair
+# row and the M4 row meet across the well edge, so that the input stays
+# short, and the rows that carry sense sit next to each other.
 set dummy {nmos 0.3 1 1 {vss vss} vss}
 
 set row_boost_tail_a [list \
@@ -98,25 +99,31 @@ set row_switch [list \
     {nmos 1    0.5  1 {t3 j3} lg} \
     {nmos 0.15 0.13 1 {j3 k3} hold_n} \
     {nmos 0.15 0.13 1 {kq vss} prech} \
-    {nmos 0.15 0.13 1 {nc c1} prech} \
-    {nmos 0.15 0.13 1 {nc c2} prech} \
     {nmos 0.5  0.5  1 {c2 c3} lg} \
     {nmos 5.6  5    1 {c1 vss} vbk} \
     {nmos 11.2 5    1 {c3 vss} vbk}]
 
-# Unit pairs side by side between dummies, then the feedback clamp
-set pair_a  {{in t1} {in t2} {in t3}}
-set pair_b  {{t1 hs} {t2 hs} {t3 hs}}
+# Unit pairs side by side between dummies, then the feedback clamp. Every
+# pin of a net that follows out (sense, the pair tails) leaves the pair row
+# downwards into the boost channel, and cu and cd are joined on Metal1 beside
+# their devices, so that the input track above the row is crossed by quiet
+# nets only. Any fF from the input to those nets adds to the 6 fF feedback
+# capacitor.
+set pair_a  {{t1 in} {t2 in} {t3 in}}
+set pair_b  {{hs t1} {hs t2} {hs t3}}
 set row_pair [list $dummy]
 foreach a $pair_a b $pair_b {
-    lappend row_pair [list nmos 0.3 1 1 $a vref] [list nmos 0.3 1 1 $b sense] $dummy
+    lappend row_pair [list nmos 0.3 1 1 $b sense down] [list nmos 0.3 1 1 $a vref] $dummy
 }
 lappend row_pair \
-    {nmos 0.3  0.5  1 {sense cu} sense} \
-    {nmos 0.3  0.13 1 {cu in} acq} \
-    {nmos 0.3  0.5  1 {in cd} in} \
-    {nmos 0.3  0.13 1 {cd sense} acq} \
-    {nmos 0.15 0.13 1 {in in} acq_n}
+    {nmos 0.3  0.13 1 {in cu} acq} \
+    {nmos 0.3  0.5  1 {cu sense} sense down} \
+    {nmos 0.3  0.13 1 {sense cd} acq} \
+    {nmos 0.3  0.5  1 {cd in} in} \
+    {nmos 0.15 0.13 1 {in in} acq_n} \
+    {nmos 0.15 0.13 1 {nc c1} prech} \
+    {nmos 0.15 0.13 1 {c2 nc} prech}
+set links_pair {cu local cd local t1 down t2 down t3 down sense down hs drop}
 
 # Boost pair as two halves of five fingers each, ABBA between dummies, with
 # the outer halves mirrored so that both devices share one centroid. The bus
@@ -144,27 +151,34 @@ set row_unit_load [list \
     {pmos 1    0.5  1 {s63 r63} lg_n} \
     {pmos 0.15 0.13 1 {r63 vdd} hold} \
     {pmos 0.15 0.13 1 {hs hnode} hold} \
-    {pmos 0.15 0.13 1 {kr hs} hold_n}]
+    {pmos 0.15 0.13 1 {kr hs} hold_n} \
+    {pmos 0.15 10   1 {kr vdd} kr}]
 
 set row_boost_load_a [list \
     {pmos 2    5    5 {s6b hb s6b hb s6b hb} vbk6} \
     {pmos 0.3  0.13 1 {hb hnode} acq_n} \
     {pmos 0.15 0.13 1 {hnode hnode} acq} \
     {pmos 0.3  0.13 1 {kd hb} acq} \
-    {pmos 0.3  0.13 1 {s6b vdd} off} \
-    {pmos 0.3  0.5  1 {vss hnode} nc}]
+    {pmos 0.3  0.13 1 {s6b vdd} off}]
 
 set row_boost_load_b [list \
     {pmos 2    5    5 {hb s6b hb s6b hb s6b} vbk6} \
     {pmos 0.15 10   1 {kd vdd} kd}]
 
-# M4 between its replicas, all with the same orientation
-set row_hold [list \
-    {pmos 0.15 10 1 {kr vdd} kr} \
-    {pmos 0.15 10 1 {in vdd} hnode} \
-    {pmos 1.05 10 1 {nc vdd} hnode}]
+# M4 among the seven fingers of its clamp replica, in two rows, all with the
+# same orientation and finger width, so that the replica keeps M4's threshold.
+# The replica node nc must stay small, because at the first enable at
+# slow_cold it falls within pre-charge only by sharing charge with the sink
+# drains c1 and c2, so its switches sit at the end of the pair row and the
+# clamp Mpd beside the replica.
+set replica_l {pmos 0.15 10 1 {vdd nc} hnode}
+set replica_r {pmos 0.15 10 1 {nc vdd} hnode}
+set row_hold [list $replica_l $replica_r $replica_l {pmos 0.15 10 1 {in vdd} hnode}]
+set row_hold_b [list $replica_l $replica_r $replica_l $replica_r {pmos 0.3 0.5 1 {vss hnode} nc}]
+set links_hold {nc up}
+set links_hold_b {nc up}
 
-set rows {boost_tail_a boost_tail_b tail switch boost pair hold unit_load boost_load_a boost_load_b}
+set rows {boost_tail_a boost_tail_b tail switch boost pair hold hold_b unit_load boost_load_a boost_load_b}
 set first_pmos hold
 
 # ------------------------------------------------------------------------------
@@ -176,12 +190,27 @@ set first_pmos hold
 set gap      1.0
 set pitch    0.5
 set pins     {}
+set links    {}
+set joins    {}
 
+# A linked net's strips in a row are joined on Metal1 just above the active
+# area, well below the lowest track of the channel. A local one stays there,
+# and a down one takes one Metal2 riser beside its last strip into the
+# channel below, clear of the gate riser of the device to its left. A drop
+# net takes a Metal2 riser straight down from each of its strips, and an up
+# net one riser up from each pair of facing strips.
 proc place_row {row channel y_top {draw 1}} {
-    global gap pins
+    global gap pins links tracks joins
     set x 0.0
+    set joined {}
+    set y_pad  [expr {$y_top + 0.45}]
+    set y_link [expr {$y_top + 0.2}]
     foreach entry $row {
-        lassign $entry kind w l nf strips gate
+        lassign $entry kind w l nf strips gate side
+        if {$kind eq "space"} {
+            set x [expr {$x + $w}]
+            continue
+        }
         set finger [expr {$l + 0.38}]
         set half   [expr {$nf * $finger / 2.0 + 0.15}]
         set shift  [expr {$w >= 0.3 ? 0.095 : [narrow_long $w $l] ? 0.1 : 0.135}]
@@ -200,7 +229,6 @@ proc place_row {row channel y_top {draw 1}} {
         # Each strap then takes one Metal2 riser to the channel. Long devices
         # keep a riser a strip, since their straps would run side by side
         # for tens of microns.
-        set y_pad [expr {$y_top + 0.45}]
         set y_upper [expr {$y_pad + 0.55}]
         set lower [lindex $strips 0]
         set strapped [expr {$nf > 1 && $finger < 1.5}]
@@ -209,6 +237,22 @@ proc place_row {row channel y_top {draw 1}} {
             set x_strip [expr {$x_mid + ($k - $nf / 2.0) * $finger}]
             set net [lindex $strips $k]
             set y_via [expr {$strapped && $net ne $lower ? $y_upper : $y_pad}]
+            if {!$strapped && [dict exists $links $net] && [dict get $links $net] eq "drop"} {
+                if {$draw} {
+                    rect metal1 [expr {$x_strip - 0.13}] [expr {$y_top - 0.2}] [expr {$x_strip + 0.13}] [expr {$y_link + 0.15}]
+                    square via1 $x_strip $y_link 0.1
+                }
+                drop $channel $net $x_strip $y_link $draw
+                continue
+            }
+            if {!$strapped && [dict exists $links $net]} {
+                dict lappend joined $net $x_strip
+                set y_join [expr {[dict get $links $net] eq "up" ? $y_pad : $y_link}]
+                if {$draw} {
+                    rect metal1 [expr {$x_strip - 0.13}] [expr {$y_top - 0.2}] [expr {$x_strip + 0.13}] [expr {$y_join + 0.15}]
+                }
+                continue
+            }
             if {$draw} {
                 rect metal1 [expr {$x_strip - 0.13}] [expr {$y_top - 0.2}] [expr {$x_strip + 0.13}] [expr {$y_via + 0.15}]
                 square via1 $x_strip $y_via 0.1
@@ -245,11 +289,81 @@ proc place_row {row channel y_top {draw 1}} {
             square metal1 $x_gate $y_bar 0.15
             square via1 $x_gate $y_bar 0.1
         }
-        lappend pins [list $channel $gate $x_gate $y_bar]
+        if {$side eq "down"} {
+            drop $channel $gate $x_gate $y_bar $draw
+        } else {
+            lappend pins [list $channel $gate $x_gate $y_bar]
+        }
 
         set x [expr {$x + 2 * $half + $gap}]
     }
+
+    dict for {net xs} $joined {
+        if {[dict get $links $net] eq "drop"} continue
+        if {[dict get $links $net] eq "up"} {
+            join_up $channel $net [lsort -real $xs] $y_pad $draw
+            continue
+        }
+        set x0 [tcl::mathfunc::min {*}$xs]
+        set x1 [tcl::mathfunc::max {*}$xs]
+        if {[dict get $links $net] eq "down"} {
+            dict lappend joins $channel [list $x0 $x1]
+        }
+        if {$draw} {
+            rect metal1 [expr {$x0 - 0.13}] [expr {$y_link - 0.15}] [expr {$x1 + 0.13}] [expr {$y_link + 0.15}]
+            box values [expr {$x0 - 0.1}]um [expr {$y_link - 0.1}]um [expr {$x0 + 0.1}]um [expr {$y_link + 0.1}]um
+            label $net c metal1
+        }
+        if {[dict get $links $net] eq "down"} {
+            set x_riser [expr {$x1 - 0.2}]
+            if {$draw} {
+                square via1 $x_riser $y_link 0.1
+            }
+            drop $channel $net $x_riser $y_link $draw
+        }
+    }
     return $x
+}
+
+# Strips of an up net that face each other across one gap are joined on
+# Metal1 at the pad level and leave by one riser, and a lone strip keeps its
+# own.
+proc join_up {channel net xs y_pad draw} {
+    global pins
+    set groups {}
+    set group {}
+    foreach x $xs {
+        if {[llength $group] && $x - [lindex $group end] > 2.0} {
+            lappend groups $group
+            set group {}
+        }
+        lappend group $x
+    }
+    lappend groups $group
+    foreach group $groups {
+        set x0 [lindex $group 0]
+        set x1 [lindex $group end]
+        if {$draw} {
+            rect metal1 [expr {$x0 - 0.13}] [expr {$y_pad - 0.15}] [expr {$x1 + 0.13}] [expr {$y_pad + 0.15}]
+            square via1 $x0 $y_pad 0.1
+        }
+        lappend pins [list $channel $net $x0 $y_pad]
+    }
+}
+
+# A pin taken into the channel below: listed there while the rows are
+# measured, and drawn as a Metal2 riser down to its track once that channel
+# is routed.
+proc drop {channel net x y draw} {
+    global pins tracks
+    set below [expr {$channel - 1}]
+    if {!$draw} {
+        lappend pins [list $below $net $x down]
+        return
+    }
+    set y_track [dict get [dict get $tracks $below] $net]
+    rect metal2 [expr {$x - 0.1}] [expr {$y_track - 0.15}] [expr {$x + 0.1}] [expr {$y + 0.15}]
+    square via2 $x $y_track 0.1
 }
 
 # ------------------------------------------------------------------------------
@@ -266,8 +380,15 @@ set x_columns -1.0
 set channel 0
 set widths {}
 foreach name $rows {
+    set links [expr {[info exists links_$name] ? [set links_$name] : {}}]
     lappend widths [place_row [set row_$name] $channel 0.0 0]
     incr channel
+}
+set dropped {}
+foreach pin $pins {
+    if {[lindex $pin 3] eq "down"} {
+        lappend dropped $pin
+    }
 }
 
 set reach {}
@@ -286,9 +407,30 @@ set column_at {}
 foreach net $fixed {
     dict set column_at $net [expr {$x_columns - 0.6 * [lsearch $fixed $net]}]
 }
+# The input column stands over M4's drain and the nc column over its
+# switches, so that the long tracks of both stay in one channel each. The hs
+# column stands left of the input track, which it would otherwise cross.
+set column_row {in hold nc pair}
+set column_fixed {hs 0.6}
 set wanted {}
 dict for {net span} $reach {
     lassign $span low high sum count
+    if {[dict exists $column_row $net]} {
+        set own [lsearch $rows [dict get $column_row $net]]
+        set sum 0.0
+        set count 0
+        foreach pin $pins {
+            lassign $pin channel name x
+            if {$name eq $net && $channel == $own} {
+                set sum [expr {$sum + $x}]
+                incr count
+            }
+        }
+    }
+    if {[dict exists $column_fixed $net]} {
+        set sum [dict get $column_fixed $net]
+        set count 1
+    }
     if {$high > $low && $net ni $fixed} {
         lappend wanted [list $net [expr {$sum / $count}] $low $high]
     }
@@ -300,7 +442,7 @@ set loud  {acq acq_n hold hold_n prech on off lg lg_n}
 
 proc column_space {net other} {
     global quiet loud
-    if {$net eq "in" || $other eq "in"} {
+    if {$net in {in hnode nc} || $other in {in hnode nc}} {
         return 1.75
     }
     if {($net in $quiet && $other in $loud) || ($net in $loud && $other in $quiet)} {
@@ -331,7 +473,7 @@ foreach item [lsort -real -index 1 $wanted] {
     lappend placed [list $x_try $low $high $net]
 }
 set columns [dict keys $column_at]
-set pins {}
+set pins $dropped
 
 proc column_x {net} {
     global column_at
@@ -344,7 +486,7 @@ proc column_x {net} {
 # Tracks of a channel share a level where their spans leave room; a column
 # net's track reaches its column.
 proc route_channel {channel y_base} {
-    global pins columns pitch
+    global pins columns pitch joins
     set spans {}
     foreach pin $pins {
         lassign $pin where net x y
@@ -357,18 +499,39 @@ proc route_channel {channel y_base} {
         }
     }
 
-    # A vss track shields the whole input track from the level above it,
-    # because tracks of nets that follow out (cu, sense, the pair tails)
-    # would otherwise land there, and every 0.1 fF from the input to them
-    # adds 1.7 % to the 6 fF feedback capacitor.
-    if {[dict exists $spans in]} {
-        lassign [dict get $spans in] x0 x1
-        if {[dict exists $spans vss]} {
-            lassign [dict get $spans vss] v0 v1
-            set x0 [expr {min($x0, $v0)}]
-            set x1 [expr {max($x1, $v1)}]
+    # The level above the input track is left empty over its whole length,
+    # because every 0.1 fF from the input to a net that follows out adds
+    # 1.7 % to the 6 fF feedback capacitor, and every fF to ground about
+    # 0.1 % more.
+    set clear {}
+    foreach net {in nc} {
+        if {[dict exists $spans $net]} {
+            lassign [dict get $spans $net] x0 x1
+            if {$net in $columns} {
+                set x0 [expr {min($x0, [column_x $net])}]
+                set x1 [expr {max($x1, [column_x $net])}]
+            }
+            dict set clear $net [list "" [expr {$x0 - 0.7}] [expr {$x1 + 0.7}]]
         }
-        dict set spans vss [list $x0 [expr {$x1 + 0.3}]]
+    }
+
+    # The Metal1 joins of nets that follow out lie just under the input
+    # track, so each gets a short vss piece on the lowest level, which
+    # pushes the input track one level up, and a Metal2 strap from the
+    # piece to the vss track. No other track may use the levels under the
+    # input track.
+    set pieces {}
+    if {[dict exists $spans in] && [dict exists $joins $channel]} {
+        foreach join [lsort -unique [dict get $joins $channel]] {
+            lassign $join x0 x1
+            lappend pieces [list piece [expr {$x0 - 0.6}] [expr {$x1 + 0.6}]]
+        }
+        lassign [dict get $spans vss] v0 v1
+        foreach piece $pieces {
+            set v0 [expr {min($v0, [lindex $piece 1])}]
+            set v1 [expr {max($v1, [lindex $piece 2])}]
+        }
+        dict set spans vss [list $v0 $v1]
     }
 
     set order {}
@@ -383,23 +546,69 @@ proc route_channel {channel y_base} {
     }
     set order [lsort -real -index 1 $order]
 
-    # The input takes the lowest level and vss the next, so that the input
-    # track has no signal track beside it. The other quiet nets come next
-    # and the control lines last, so that other tracks lie between them.
+    # The input and nc take the lowest levels, each with an empty level
+    # above it, then vss. The other quiet nets come next and the control
+    # lines last, so that other tracks lie between them. tb, which follows
+    # out, takes the lowest level of the boost channel, over the sense
+    # straps of the boost pair.
+    # Nets dropped from the row above come last, those with no pin below
+    # at the very top, so that no riser going up meets one coming down.
     global quiet loud
-    set groups {{} {} {} {} {}}
+    set up {}
+    set down {}
+    foreach pin $pins {
+        lassign $pin where net x y
+        if {$where != $channel} continue
+        if {$y eq "down"} {
+            lappend down $net
+        } else {
+            lappend up $net
+        }
+    }
+    set groups {{} {} {} {} {} {} {} {}}
+
     foreach item $order {
         set net [lindex $item 0]
-        set group [expr {$net eq "in" ? 0 : $net eq "vss" ? 1 : $net in $quiet ? 2 : $net in $loud ? 4 : 3}]
+        if {$net in $down} {
+            set group [expr {$net in $up ? 6 : 7}]
+        } else {
+            set group [expr {$net in {in tb} ? 0 : $net eq "nc" ? 1 : $net eq "vss" ? 2 : $net in $quiet ? 3 : $net in $loud ? 5 : 4}]
+        }
         lset groups $group [concat [lindex $groups $group] [list $item]]
+        if {[dict exists $clear $net]} {
+            lset groups $group [concat [lindex $groups $group] [list [dict get $clear $net]]]
+        }
     }
-    set order [concat {*}$groups]
+    set order [concat $pieces {*}$groups]
+
+    # Over the dropped tracks, which follow out, a vss track runs under the
+    # whole row above, whose input drains lie just over it, with an empty
+    # level between.
+    set x_drop {}
+    foreach pin $pins {
+        lassign $pin where net x y
+        if {$where == $channel && $y eq "down"} {
+            lappend x_drop $x
+        }
+    }
+    if {[llength $x_drop]} {
+        set x_end [expr {[tcl::mathfunc::max {*}$x_drop] + 1.0}]
+        lappend order [list "" [expr {[column_x vss] - 0.2}] $x_end] [list shield [expr {[column_x vss] - 0.2}] $x_end]
+    }
 
     set ends {}
     set levels {}
+    set straps {}
+    set floor 0
+    set last_group -1
     foreach item $order {
         lassign $item net x0 x1
-        set level 0
+        set group [expr {$net in {shield ""} ? 7 : $net in $down ? ($net in $up ? 5 : 6) : 0}]
+        if {$group != $last_group && $group > 0} {
+            set floor [llength $ends]
+        }
+        set last_group $group
+        set level $floor
         while {$level < [llength $ends] && [lindex $ends $level] + 0.5 > $x0} {
             incr level
         }
@@ -408,17 +617,39 @@ proc route_channel {channel y_base} {
         } else {
             lset ends $level $x1
         }
+        if {$net eq "in"} {
+            for {set below 0} {$below < $level} {incr below} {
+                lset ends $below [expr {max([lindex $ends $below], $x1 + 0.2)}]
+            }
+        }
         set y [expr {$y_base + $level * $pitch}]
-        dict set levels $net $y
+        if {$net eq ""} continue
         rect metal3 $x0 [expr {$y - 0.1}] $x1 [expr {$y + 0.1}]
+        if {$net eq "shield"} {
+            square via3 [column_x vss] $y 0.1
+            continue
+        }
+        if {$net eq "piece"} {
+            lappend straps [list [expr {($x0 + $x1) / 2.0}] $y]
+            continue
+        }
+        dict set levels $net $y
         if {$net in $columns} {
             square via3 [column_x $net] $y 0.1
         }
     }
 
+    foreach strap $straps {
+        lassign $strap x y
+        set y_vss [dict get $levels vss]
+        rect metal2 [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] [expr {$y_vss + 0.15}]
+        square via2 $x $y 0.1
+        square via2 $x $y_vss 0.1
+    }
+
     foreach pin $pins {
         lassign $pin where net x y
-        if {$where != $channel} continue
+        if {$where != $channel || $y eq "down"} continue
         set y_track [dict get $levels $net]
         rect metal2 [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] [expr {$y_track + 0.15}]
         square via2 $x $y_track 0.1
@@ -435,6 +666,7 @@ proc route_channel {channel y_base} {
 proc row_depth {row} {
     set depth 0
     foreach entry $row {
+        if {[lindex $entry 0] eq "space"} continue
         set w [lindex $entry 1]
         set depth [expr {max($depth, $w < 0.3 ? 0.3 : $w)}]
     }
@@ -466,6 +698,12 @@ set row_top   {}
 set channel   0
 foreach name $rows {
     set row [set row_$name]
+    # A substrate tap strip under the switch row keeps every NMOS within
+    # 20 um of a tie (LU.b).
+    if {$name eq "switch"} {
+        set y_tap_mid [expr {$y_floor + 0.3}]
+        set y_floor [expr {$y_tap_mid + 0.6}]
+    }
     if {$name eq $first_pmos} {
         set y_well  [expr {$y_floor + 2.0}]
         set y_tap_n [expr {$y_well + 0.9}]
@@ -473,6 +711,7 @@ foreach name $rows {
         set y_floor [expr {$y_tap_n + 0.6}]
     }
     set y_top [expr {$y_floor + [row_depth $row]}]
+    set links [expr {[info exists links_$name] ? [set links_$name] : {}}]
     place_row $row $channel $y_top
     dict set row_top $name $y_top
     if {$name eq "boost"} {
@@ -500,7 +739,7 @@ foreach net $columns {
         }
     }
     switch $net {
-        vss   { lappend ys $y_tap_low $y_tap_p }
+        vss   { lappend ys $y_tap_low $y_tap_mid $y_tap_p }
         vdd   { lappend ys $y_tap_n $y_tap_top }
     }
     set x [column_x $net]
@@ -533,6 +772,7 @@ proc ntap {y x_end} {
 set x_right_n [expr {$right_n + 0.5}]
 rect nwell $x_left $y_well $x_right [expr {$y_tap_top + 0.8}]
 ptap $y_tap_low $x_right_n
+ptap $y_tap_mid $x_right_n
 ptap $y_tap_p $x_right
 ntap $y_tap_n $x_right
 ntap $y_tap_top $x_right
