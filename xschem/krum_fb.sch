@@ -360,3 +360,24 @@ C {devices/lab_pin.sym} 2720 2030 3 0 {name=l420 lab=nc}
 C {devices/lab_pin.sym} 2680 2000 0 0 {name=l421 lab=hnode}
 C {devices/lab_pin.sym} 2720 1970 1 0 {name=l422 lab=vdd}
 C {devices/lab_pin.sym} 2720 2000 0 1 {name=l423 lab=vdd}
+C {devices/capa.sym} 320 2920 0 0 {name=Cwire_hs value=2f lvs_ignore=true}
+C {devices/lab_pin.sym} 320 2890 1 0 {name=l143 lab=hs}
+C {devices/lab_pin.sym} 320 2950 3 0 {name=l144 lab=vss}
+C {devices/capa.sym} 450 2920 0 0 {name=Cwire_hnode value=1f lvs_ignore=true}
+C {devices/lab_pin.sym} 450 2890 1 0 {name=l145 lab=hnode}
+C {devices/lab_pin.sym} 450 2950 3 0 {name=l146 lab=vss}
+C {devices/capa.sym} 580 2920 0 0 {name=Cwire_hb value=1f lvs_ignore=true}
+C {devices/lab_pin.sym} 580 2890 1 0 {name=l279 lab=hb}
+C {devices/lab_pin.sym} 580 2950 3 0 {name=l280 lab=vss}
+C {devices/capa.sym} 710 2920 0 0 {name=Cwire_tb value=1f lvs_ignore=true}
+C {devices/lab_pin.sym} 710 2890 1 0 {name=l281 lab=tb}
+C {devices/lab_pin.sym} 710 2950 3 0 {name=l282 lab=vss}
+C {devices/capa.sym} 840 2920 0 0 {name=Cwire_kd value=0.5f lvs_ignore=true}
+C {devices/lab_pin.sym} 840 2890 1 0 {name=l283 lab=kd}
+C {devices/lab_pin.sym} 840 2950 3 0 {name=l284 lab=vss}
+C {devices/capa.sym} 970 2920 0 0 {name=Cwire_cu value=0.5f lvs_ignore=true}
+C {devices/lab_pin.sym} 970 2890 1 0 {name=l285 lab=cu}
+C {devices/lab_pin.sym} 970 2950 3 0 {name=l286 lab=vss}
+C {devices/capa.sym} 1100 2920 0 0 {name=Cwire_cd value=0.5f lvs_ignore=true}
+C {devices/lab_pin.sym} 1100 2890 1 0 {name=l287 lab=cd}
+C {devices/lab_pin.sym} 1100 2950 3 0 {name=l288 lab=vss}
