@@ -756,7 +756,11 @@ units join without a step. The low-gain charge gain at slow_cold went from
 The boost path is the next share. Its dummy load diode (Mdd) pulls hb near
 vdd while gated, and the wide boost device whose gate follows out leaks
 from hb into the sense node at zero gate voltage. A switch in series with
-the dummy diode, opened while gated, would remove about 9.6 nA.
+the dummy diode, opened while gated, would remove about 9.6 nA, but hb would
+then fall towards sense while gated and would not recover within
+pre-charge, so the bus would share charge with the hold node when
+acquisition starts (review condition DR-16 wants the bus held at its level
+while off). The path is left as it is.
 
 32. Settled operating points for the Krummenacher stability testbench
 =====================================================================
