@@ -838,3 +838,50 @@ against it, and the higher baseline moves the held state. The change was
 taken back, and both vref rows stay open in the pending list. A chain whose
 voltage stays at the 3 um chain's value (more devices of 1.5 um) is the next
 step.
+
+34. krum_fb redrawn for the whole circuit
+=========================================
+
+The clamp replica is now seven separate 0.15 x 10 um devices (M4r1 to M4r7)
+in two rows around M4, all with M4's orientation and finger width. On the
+schematic the warm wakes at fast_hot went from 235, 12.3 and 3.9 mV to 0.29,
+2.90 and 3.86 mV at 0, 1 and 10 nA (signoff sim wake_warm, schematic).
+
+The drawing was changed to take the out-side nets away from the input. The
+pins of sense and of the pair tails leave the pair row downwards into the
+boost channel under a vss track, cu and cd are joined on Metal1 beside their
+devices, and short vss pieces cover the joins under the input track. A vss
+shield along the whole input track was tried first and raised the input's
+capacitance to 12 to 16 fF, which cost more gain than it saved. The
+following table gives the extracted wiring before and after.
+
+=========================  ========  =======
+net                        before    now
+=========================  ========  =======
+in, total                  11.9 fF   7.3 fF
+in to sense                0.30 fF   0.012 fF
+in to cu                   0.27 fF   0.09 fF
+in to t1, t2 and t3        0.39 fF   0.06 fF
+cd to sense                0.39 fF   0.09 fF
+sense, total               27.8 fF   18.1 fF
+nc, total                  31.5 fF   12.8 fF
+=========================  ========  =======
+
+On the extracted cell the high-gain output was held at vdd after a first
+enable at slow_cold. vbk is not up during pre-charge, so the clamp sinks draw
+nothing, and nc falls only by sharing charge with the sink drains c1 and c2.
+With 31.5 fF of wiring nc stayed at 0.70 V and Mpd stayed off. The sink
+switches and Mpd now sit beside the replica, and nc falls to about 0.25 V.
+Sinks switched in during acquisition as well were tried and dropped,
+because on the schematic they added about 3 mV to the warm wakes at
+fast_hot.
+
+The cell is 4710 um2 and passes DRC and LVS, and the signoff run of the
+krum_fb configuration gives SIGNOFF PASS. With krum_fb extracted in the whole
+circuit (signoff sim, both cells extracted) the high-gain charge gain at tt
+is 22.66 mV/ke against at least 22.7 (23.50 on the schematic), slow_cold
+gives 21.46 mV/ke, and the warm wakes give 5.93, 5.91 and 2.96 mV at tt and
+5.46, 6.79 and 7.13 mV at fast_hot. With every krum_fb wiring capacitor
+removed the warm wakes at tt return to 1.09, 1.75 and 0.95 mV, so the wiring
+causes them, but the coupling responsible was not found. The whole circuit
+therefore still simulates the krum_fb schematic.
