@@ -885,3 +885,44 @@ gives 21.46 mV/ke, and the warm wakes give 5.93, 5.91 and 2.96 mV at tt and
 removed the warm wakes at tt return to 1.09, 1.75 and 0.95 mV, so the wiring
 causes them, but the coupling responsible was not found. The whole circuit
 therefore still simulates the krum_fb schematic.
+
+35. First acquisition freeze (DR-19), not taken in
+==================================================
+
+A freeze cell was built and simulated between bias_gate's acquisition lines
+and krum_fb. A comparator of a symmetric 3 x 1 um NMOS pair with a 3:1
+PMOS mirror trips at 46, 33 and 50 mV above vref (tt, slow_cold, fast_hot)
+and releases at 20, 11 and 25 mV, about 45 ns after a 4000 e hit. A second
+comparator near -60 mV makes a two-sided window, and the freeze arms only
+after out has stayed inside it for about 0.7 us of acquisition, because a
+single upper comparator armed at a first enable while out started below
+vref, then blocked the learning when out rose to the rail (218 mV in low
+gain at tt). A freeze during acquisition holds the window open about 0.7 us
+longer, and that timer is also the hard stop.
+
+The following table gives the acq_edge figures in mV (signoff sim,
+schematic).
+
+=============  =======  ==========  ============  ============
+row            tt       tt, freeze  fast_hot      fast_hot,
+                                                  freeze
+=============  =======  ==========  ============  ============
+hold step      0.061    0.092       0.360         0.362
+hit_1          0.54     0.35        0.84          4.06
+hit_2          15.5     1.74        1.66          1.35
+hit_3          2.42     2.67        1.41          1.08
+hit_4          34.7     4.27        2.14          2.45
+=============  =======  ==========  ============  ============
+
+At slow_cold, where the hits miss by most (17.1 and 195 mV), every run of
+the cell stopped with a time step too small at the end of the extension,
+where the timer node's slow ramp meets the pull-down that snaps it low. At
+tt the wake_hold rows lost margin (lifted hold 4.50 to 5.23 mV, hold at vdd
+amplitude 4.82 to 6.86 %), and the enabled power at fast_hot rose by 0.4 uW
+to 14.41 uW. Earlier versions failed in four ways. A 10:1 pair switched on
+only for the window kicked vref by 17 mV at each switch. An 80 mV threshold
+was never reached at tt, because out sits 17 mV below vref. Timer current
+sources at the bottom of their stacks shared charge with the timed node.
+The output gates on vdd leaked 0.17 nA through their gates while gated. The
+cell is not in this revision. A Schmitt stage or a stepped timer in place
+of the ramp is the next step at slow_cold.
