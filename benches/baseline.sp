@@ -39,7 +39,7 @@ Cl4    out4 0 20f
 * time constants of the hold loop.
 .control
 save v(out1) v(out2) v(out3) v(out4)
-tran 20n 80u 0 200n
+tran 20n 80u 0 100n
 meas tran b1 avg v(out1) from=76u to=80u
 meas tran b2 avg v(out2) from=76u to=80u
 meas tran b3 avg v(out3) from=76u to=80u

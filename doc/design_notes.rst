@@ -708,7 +708,10 @@ The baseline and mismatch_shift testbenches capped the transient step at
 baseline samples took a third of the sign-off run's simulation time. With a
 200 ns cap the baselines at tt are the same to 0.2 uV (baseline 334.71 mV,
 shift 2.108 and 1.440 mV; mismatch_shift 2.943 against 2.947 mV, signoff sim,
-schematic), and the baseline testbench runs three times faster.
+schematic), and the baseline testbench runs three times faster. In the next
+sign-off run the baseline testbench stopped at slow_cold with a time step
+too small 2.9 us after the enable, so its cap is now 100 ns, which completes
+at slow_cold with the same figures as a 50 ns cap (1.698 and 1.150 mV).
 
 The same change was tried on the linearity testbench and dropped. The
 high-gain linearity error at tt was 0.94 % with a 10 ns or 4 ns cap, 1.10 %

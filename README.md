@@ -50,79 +50,91 @@ The top-level subcircuit `preamp` has the following ports.
 ## 3. Results
 
 The following table holds the figures of `signoff run signoff/preamp.toml`
-made on 23 December 2026 on the circuit of this revision (its
-`spec/table.md`). Every figure comes from the schematic netlists of bias_gate,
-range_sw and krum_fb with the kit's junction areas and estimated wire loads,
-and from the extracted netlist of the drawn core csa_core. The model does not
-exist yet. ENC and power are specified at tt only, and off_current is taken at
-40 C at each corner.
+made on 24 December 2026 (its `spec/table.md`), on the circuit of this
+revision except the baseline testbench's step cap, which was lowered from
+200 to 100 ns after that run stopped at slow_cold (see below). Every figure
+comes from the schematic netlists of bias_gate, range_sw and krum_fb with
+the kit's junction areas and estimated wire loads, and from the extracted
+netlist of the drawn core csa_core. The model does not exist yet. ENC and
+power are specified at tt only, and off_current is taken at 40 C at each
+corner.
 
 | row | limit | unit | worst | where | status |
 |---|---|---|---|---|---|
 | enc_high_gain | at most 200 | e rms | 107 | tt | met |
-| linearity_high_gain | at most 5 | % | 1.70 | fast_hot | met |
-| linearity_low_gain | at most 5 | % | 1.94 | slow_cold | met |
-| baseline_shift_high_gain | at most 15 | mV | 2.11 | tt | met |
-| baseline_shift_low_gain | at most 15 | mV | 1.44 | tt | met |
-| baseline_sigma | at most 5 | mV | 11.4 | tt, 30 samples | missed (stretch) |
+| linearity_high_gain | at most 5 | % | 1.66 | fast_hot | met |
+| linearity_low_gain | at most 5 | % | 2.19 | slow_cold | met |
+| baseline_shift_high_gain | at most 15 | mV | 2.06 | tt | met, see below |
+| baseline_shift_low_gain | at most 15 | mV | 1.42 | tt | met, see below |
+| baseline_sigma | at most 5 | mV | 12.3 | tt, 30 samples | missed (stretch) |
 | phase_margin_high_gain | at least 45 | deg | 71.8 | fast_hot | met |
-| phase_margin_low_gain | at least 45 | deg | 68.0 | fast_hot | met |
-| wake_baseline | at most 5 | mV | 3.37 | fast_hot | met |
+| phase_margin_low_gain | at least 45 | deg | 67.9 | fast_hot | met |
+| wake_baseline | at most 5 | mV | 3.38 | fast_hot | met |
 | wake_amplitude | at most 5 | % | 0.03 | tt | met |
-| startup | at most 50 | us | 39.4 | slow_cold | met |
+| startup | at most 50 | us | 40.0 | slow_cold | met |
 | power_high_gain | at most 15 | uW | 12.9 | tt | met |
 | power_low_gain | at most 15 | uW | 12.9 | tt | met |
-| off_current | at most 50 | nA | 49.0 | fast_hot | met |
+| off_current | at most 50 | nA | 38.4 | fast_hot | met |
 | charge_gain_high_typical | 22.7 to 29.4 | mV/ke | 23.2 | tt | met |
 | charge_gain_high | 20.0 to 30.7 | mV/ke | 21.9 to 23.9 | all | met |
-| charge_gain_low_typical | 7.57 to 9.79 | mV/ke | 8.43 | tt | met |
-| charge_gain_low | 6.68 to 10.24 | mV/ke | 7.94 to 9.11 | all | met |
+| charge_gain_low_typical | 7.57 to 9.79 | mV/ke | 8.42 | tt | met |
+| charge_gain_low | 6.68 to 10.24 | mV/ke | 7.91 to 9.10 | all | met |
 | model_agreement | at most 5 | % | | | open, no model yet |
+
+In that run the baseline testbench stopped at slow_cold with a time step
+too small, and gave 2.06 and 1.38 mV in high gain and 1.42 and 1.30 mV in
+low gain at tt and fast_hot. With the 100 ns cap it gives 2.06, 1.70 and
+1.38 mV in high gain and 1.42, 1.15 and 1.30 mV in low gain at tt, slow_cold
+and fast_hot (signoff sim, schematic). The final run of CI on this revision
+holds the figures of all three corners.
 
 The project's own rows of that run are summarised below. Those missed stand in
 `signoff/pending` with their reasons.
 
 | rows | testbench | result |
 |---|---|---|
-| range_pins_both_high | range_pins | met at every corner (21.9 to 23.9 mV/ke) |
+| range_pins_both_high | range_pins | met at every corner |
 | acq_end_first, acq_end_wake, acq_gated | bias_start | met, the window ends 2.26 to 3.06 us after enable |
-| first and warm vbk and vbk6 errors | bias_start | met (at most 0.13 mV) |
-| first_vref_error, warm_vref_error | bias_start | missed (13.6 mV at slow_cold, 1.37 mV at tt) |
-| acq_end_hold_step, acq_end_hit_1, acq_end_hit_3 | acq_edge | met (at most 0.36, 0.84 and 3.76 mV) |
-| acq_end_hit_2, acq_end_hit_4 | acq_edge | missed, hits just before the end of the window (17.1 and 195 mV) |
-| full_scale_high_gain, full_scale_low_gain | full_scale | 5.17 mV missed and 4.90 mV met, at slow_cold |
-| first_enable rows | wake_first | missed (7.8 to 644 mV); low gain at tt met |
-| range change rows | wake_range | met at tt and slow_cold; 13.4 and 233 mV at fast_hot |
-| lifted_hold, hold_at_vdd | wake_hold | met at fast_hot; 10.5 and 304 mV worst |
-| warm_0na, warm_1na, warm_10na | wake_warm | met at tt and slow_cold; 235 and 12.3 mV at fast_hot for 0 and 1 nA; 10 nA met |
-| gate_off_2ms rows | gate_off | 10 nA met at every corner; 0 nA missed (245 mV at fast_hot) |
-| own mismatch rows, 10 samples at tt | mismatch_shift, mismatch_gain, linearity, mismatch_wake | shift, linearity and charge gain met; wake after a first enable and a warm wake missed (436 and 7.1 mV) |
+| first and warm vbk and vbk6 errors | bias_start | met (at most 0.25 mV) |
+| first_vref_error, warm_vref_error | bias_start | missed (13.5 mV at slow_cold, 1.37 mV at tt) |
+| acq_end_hold_step, acq_end_hit_1, acq_end_hit_3 | acq_edge | met (at most 0.36, 0.88 and 3.73 mV) |
+| acq_end_hit_2, acq_end_hit_4 | acq_edge | missed, hits just before the end of the window (16.9 and 197 mV at slow_cold) |
+| full_scale_high_gain, full_scale_low_gain | full_scale | 5.11 mV missed and 4.85 mV met |
+| first_enable rows | wake_first | met in low gain at tt only; 11.0 mV at tt and 636 mV at slow_cold in high gain |
+| range change rows | wake_range | met except 5.19 mV to low gain at fast_hot |
+| lifted_hold, hold_at_vdd | wake_hold | lifted hold met at tt; 49.5 and 131.8 mV at slow_cold |
+| warm_0na, warm_1na, warm_10na | wake_warm | met at every corner (at most 3.86 mV) |
+| gate_off_2ms rows | gate_off | 10 nA met at every corner; 0 nA missed (171 mV at fast_hot) |
+| own mismatch rows, 10 samples at tt | mismatch_shift, mismatch_gain, linearity, mismatch_wake | shift, linearity and charge gain met; wake after a first enable and a warm wake missed (16.5 and 7.4 mV) |
 
-The verdict of that run is SIGNOFF OPEN once the pending list is applied.
+The run's verdict was SIGNOFF FAIL, from the baseline testbench's stop at
+slow_cold alone; every other failure stands in the pending list.
 
-The same revision gave SIGNOFF PASS for `signoff/csa_core.toml` and SIGNOFF OPEN
-for `signoff/krum_fb.toml` (its phase-margin row has no value). The corner
-crossings, run outside CI, are recorded in `doc/crossings.rst`.
+`signoff run signoff/krum_fb.toml` gives SIGNOFF PASS on this revision
+(lowest Krummenacher margins 55.7, 53.8 and 57.8 deg at tt, slow_cold and
+fast_hot, krum_fb extracted), and csa_core gave SIGNOFF PASS on the previous
+one. The corner crossings, run outside CI, are recorded in
+`doc/crossings.rst`.
 
 The core csa_core is drawn in Magic by `layout/csa_core.tcl` (picture in
 `doc/csa_core_layout.png`), and every whole-circuit testbench simulates its
 extracted netlist. The input device is split into two halves placed mirrored
 about the axis of the NMOS cascode above it. The Krummenacher cell krum_fb is
 drawn by `layout/krum_fb.tcl` (picture in `doc/krum_fb_layout.png`), with the
-pairs and the boost pair common-centroid with dummies. Its configuration
-`signoff/krum_fb.toml` checks DRC, LVS and the Krummenacher loop on the
-extracted cell. The whole-circuit testbenches still simulate the krum_fb
-schematic, because an earlier drawing of this cell, run in place of its
-schematic, gave 21.3 mV/ke of high-gain charge gain at tt and an output held
-at vdd after a first enable at slow_cold (design notes, sections 23 and 25).
-The following table holds the figures of the drawn cells.
+pairs and the boost pair common-centroid with dummies and M4 among the seven
+fingers of its clamp replica. Its configuration `signoff/krum_fb.toml` checks
+DRC, LVS and the Krummenacher loop on the extracted cell. The whole-circuit
+testbenches still simulate the krum_fb schematic, because with the extracted
+cell the high-gain charge gain at tt is 22.66 mV/ke (limit 22.7) and the warm
+wakes reach 7.1 mV at fast_hot (design notes, section 34). The following
+table holds the figures of the drawn cells.
 
 | item | csa_core | krum_fb |
 |---|---|---|
 | DRC, kit KLayout deck | 0 violations | 0 violations |
 | LVS against the schematic | match | match |
-| area | 223.8 um2 | 4269.2 um2 |
-| phase margin, extracted (deg) | 81.4, 75.7, 85.7 at tt, slow_cold, fast_hot | open, no operating point on this revision |
+| area | 223.8 um2 | 4709.9 um2 |
+| phase margin, extracted (deg) | 81.4, 75.7, 85.7 at tt, slow_cold, fast_hot | 55.7, 53.8, 57.8 at tt, slow_cold, fast_hot |
 
 ## 4. Use
 
