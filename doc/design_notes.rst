@@ -929,3 +929,10 @@ sources at the bottom of their stacks shared charge with the timed node.
 The output gates on vdd leaked 0.17 nA through their gates while gated. The
 cell is not in this revision. A Schmitt stage or a stepped timer in place
 of the ramp is the next step at slow_cold.
+
+The sign-off run of the whole circuit with the seven-finger replica (krum_fb
+schematic) met the warm wakes and the range change to high gain at every
+corner, but the lifted hold node at slow_cold went from 10.5 to 49.5 mV and
+the hold node at vdd from 35.4 to 131.8 mV, while tt went from 304 to 35.6
+mV. The seven narrow fingers carry the same current with more gate
+capacitance on nc, so the clamp settles later at slow_cold.

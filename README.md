@@ -95,7 +95,7 @@ The project's own rows of that run are summarised below. Those missed stand in
 |---|---|---|
 | range_pins_both_high | range_pins | met at every corner |
 | acq_end_first, acq_end_wake, acq_gated | bias_start | met, the window ends 2.26 to 3.06 us after enable |
-| first and warm vbk and vbk6 errors | bias_start | met (at most 0.25 mV) |
+| first and warm vbk and vbk6 errors | bias_start | met (at most 0.26 mV) |
 | first_vref_error, warm_vref_error | bias_start | missed (13.5 mV at slow_cold, 1.37 mV at tt) |
 | acq_end_hold_step, acq_end_hit_1, acq_end_hit_3 | acq_edge | met (at most 0.36, 0.88 and 3.73 mV) |
 | acq_end_hit_2, acq_end_hit_4 | acq_edge | missed, hits just before the end of the window (16.9 and 197 mV at slow_cold) |
