@@ -934,5 +934,6 @@ The sign-off run of the whole circuit with the seven-finger replica (krum_fb
 schematic) met the warm wakes and the range change to high gain at every
 corner, but the lifted hold node at slow_cold went from 10.5 to 49.5 mV and
 the hold node at vdd from 35.4 to 131.8 mV, while tt went from 304 to 35.6
-mV. The seven narrow fingers carry the same current with more gate
-capacitance on nc, so the clamp settles later at slow_cold.
+mV. The gate area of the replica is unchanged, but the narrow fingers set
+the clamp level at 0.8 IK/2 rather than above it, so the clamp leaves more
+of a lifted node to the boost. The waveforms at slow_cold were not examined.
