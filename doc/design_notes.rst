@@ -788,7 +788,9 @@ case whose operating point differs from the end of its transient by more
 than 2 mV on out or on the hold node. A corner takes one to two minutes.
 
 The sign-off run of the krum_fb configuration (krum_fb extracted, the other
-blocks as schematics) gives the following margins in degrees.
+blocks as schematics) on the drawing that preceded note 34 gives the following margins
+in degrees. On the redrawn cell of note 34 the lowest margins in the CI run
+are 51.8, 49.9 and 55.4 deg at tt, slow_cold and fast_hot.
 
 ===========  =====  =========  ========
 case         tt     slow_cold  fast_hot

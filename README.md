@@ -50,22 +50,20 @@ The top-level subcircuit `preamp` has the following ports.
 ## 3. Results
 
 The following table holds the figures of `signoff run signoff/preamp.toml`
-made on 24 December 2026 (its `spec/table.md`), on the circuit of this
-revision except the baseline testbench's step cap, which was lowered from
-200 to 100 ns after that run stopped at slow_cold (see below). Every figure
-comes from the schematic netlists of bias_gate, range_sw and krum_fb with
-the kit's junction areas and estimated wire loads, and from the extracted
-netlist of the drawn core csa_core. The model does not exist yet. ENC and
-power are specified at tt only, and off_current is taken at 40 C at each
-corner.
+in a run of `bash .ci/run` on a clean clone of this revision, made on 24
+December 2026 (its `spec/table.md`). Every figure comes from the schematic
+netlists of bias_gate, range_sw and krum_fb with the kit's junction areas and
+estimated wire loads, and from the extracted netlist of the drawn core
+csa_core. The model does not exist yet. ENC and power are specified at tt
+only, and off_current is taken at 40 C at each corner.
 
 | row | limit | unit | worst | where | status |
 |---|---|---|---|---|---|
 | enc_high_gain | at most 200 | e rms | 107 | tt | met |
 | linearity_high_gain | at most 5 | % | 1.66 | fast_hot | met |
 | linearity_low_gain | at most 5 | % | 2.19 | slow_cold | met |
-| baseline_shift_high_gain | at most 15 | mV | 2.06 | tt | met, see below |
-| baseline_shift_low_gain | at most 15 | mV | 1.42 | tt | met, see below |
+| baseline_shift_high_gain | at most 15 | mV | 2.06 | tt | met |
+| baseline_shift_low_gain | at most 15 | mV | 1.42 | tt | met |
 | baseline_sigma | at most 5 | mV | 12.3 | tt, 30 samples | missed (stretch) |
 | phase_margin_high_gain | at least 45 | deg | 71.8 | fast_hot | met |
 | phase_margin_low_gain | at least 45 | deg | 67.9 | fast_hot | met |
@@ -80,13 +78,6 @@ corner.
 | charge_gain_low_typical | 7.57 to 9.79 | mV/ke | 8.42 | tt | met |
 | charge_gain_low | 6.68 to 10.24 | mV/ke | 7.91 to 9.10 | all | met |
 | model_agreement | at most 5 | % | | | open, no model yet |
-
-In that run the baseline testbench stopped at slow_cold with a time step
-too small, and gave 2.06 and 1.38 mV in high gain and 1.42 and 1.30 mV in
-low gain at tt and fast_hot. With the 100 ns cap it gives 2.06, 1.70 and
-1.38 mV in high gain and 1.42, 1.15 and 1.30 mV in low gain at tt, slow_cold
-and fast_hot (signoff sim, schematic). The final run of CI on this revision
-holds the figures of all three corners.
 
 The project's own rows of that run are summarised below. Those missed stand in
 `signoff/pending` with their reasons.
@@ -107,13 +98,11 @@ The project's own rows of that run are summarised below. Those missed stand in
 | gate_off_2ms rows | gate_off | 10 nA met at every corner; 0 nA missed (171 mV at fast_hot) |
 | own mismatch rows, 10 samples at tt | mismatch_shift, mismatch_gain, linearity, mismatch_wake | shift, linearity and charge gain met; wake after a first enable and a warm wake missed (16.5 and 7.4 mV) |
 
-The run's verdict was SIGNOFF FAIL, from the baseline testbench's stop at
-slow_cold alone; every other failure stands in the pending list.
-
-`signoff run signoff/krum_fb.toml` gives SIGNOFF PASS on this revision
-(lowest Krummenacher margins 55.7, 53.8 and 57.8 deg at tt, slow_cold and
-fast_hot, krum_fb extracted), and csa_core gave SIGNOFF PASS on the previous
-one. The corner crossings, run outside CI, are recorded in
+The verdict of that run is SIGNOFF OPEN. In the same run
+`signoff/csa_core.toml` and `signoff/krum_fb.toml` gave SIGNOFF PASS (lowest
+Krummenacher margins 51.8, 49.9 and 55.4 deg at tt, slow_cold and fast_hot,
+krum_fb extracted), and the whole of `.ci/run` took 28 minutes 41 seconds.
+The corner crossings, run outside CI, are recorded in
 `doc/crossings.rst`.
 
 The core csa_core is drawn in Magic by `layout/csa_core.tcl` (picture in
@@ -134,7 +123,7 @@ table holds the figures of the drawn cells.
 | DRC, kit KLayout deck | 0 violations | 0 violations |
 | LVS against the schematic | match | match |
 | area | 223.8 um2 | 4709.9 um2 |
-| phase margin, extracted (deg) | 81.4, 75.7, 85.7 at tt, slow_cold, fast_hot | 55.7, 53.8, 57.8 at tt, slow_cold, fast_hot |
+| phase margin, extracted (deg) | 81.5, 75.9, 85.8 at tt, slow_cold, fast_hot | 51.8, 49.9, 55.4 at tt, slow_cold, fast_hot |
 
 ## 4. Use
 
