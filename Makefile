@@ -33,7 +33,7 @@ pictures: $(PICTURES)
 # ------------------------------------------------------------------------------
 # Whole amplifier at typical
 # ------------------------------------------------------------------------------
-run: netlists
+run: netlists layout
 	$(SIGNOFF) sim signoff/preamp.toml function --corner tt
 	$(SIGNOFF) sim signoff/preamp.toml noise --corner tt
 

@@ -9,8 +9,9 @@ The plan was reviewed before design work by working concrete cases through it
 at the worst corner. Each finding below gives the failing case, its severity,
 the fix taken and the testbench or run that covers it. Findings DR-1 to DR-11
 come from the first review of the plan, DR-12 to DR-14 from a second
-reading of the plan and the specification, and DR-15 to DR-19 from the review
-of the acquisition window that was added to the plan later. Where the circuit
+reading of the plan and the specification, DR-15 to DR-19 from the review
+of the acquisition window that was added to the plan later, and DR-20 to
+DR-24 from the review of the drawn cells in the whole circuit. Where the circuit
 departed from the plan, the table says so.
 
 2. Findings
@@ -189,3 +190,45 @@ The following table lists every finding.
      - acq_edge bench, acq_end_hit rows (4000 e 1.5, 2.3 and 2.7 us after
        the wake, 10 ke at 2.3 us). The hits just before the end of the
        window miss and are listed in signoff/pending.
+   * - DR-20
+     - krum_fb extracted, high gain: the tails t2 and t3 of the off
+       low-gain units float, and the 1.2 V step of hold_n at each wake
+       couples onto them, so their pairs draw charge from hs, the hold
+       node. Warm wakes 5.53 / 5.52 / 2.69 mV at 0 / 1 / 10 nA at tt.
+     - serious
+     - Not fixed in this revision. Followers on the off tails with the
+       out-side gates of units 2 and 3 on a switched net were drawn and
+       run; they met the warm wakes at tt but missed locked rows at
+       slow_cold and fast_hot (design notes, sections 36 and 39). The
+       whole circuit keeps the krum_fb schematic.
+     - wake_warm and wake testbenches (krum_fb schematic); the runs of the
+       design notes, section 36
+   * - DR-21
+     - Time over threshold moves with leakage (10 ke high gain: 692 / 679 /
+       615 ns at 0 / 1 / 10 nA), because M4 follows the hold node's share
+       of each return with its gm.
+     - serious
+     - Not fixed and not yet recorded in this revision.
+     - none yet (listed in signoff/pending)
+   * - DR-22
+     - Leakage changed while gated: the pre-charge clamp only raises M4's
+       current, and the boost moves the hold node at its tail current over
+       C_hold, so a large change is not learned within the window.
+     - serious
+     - Not fixed; no rows yet in this revision.
+     - none yet (listed in signoff/pending)
+   * - DR-23
+     - 300 ke in high gain at 10 nA leaves out far below its baseline for
+       tens of microseconds; a 10 nA leakage step in 1 us while enabled
+       puts out at vdd for more than 10 us.
+     - moderate
+     - Not fixed and not yet recorded in this revision.
+     - none yet (listed in signoff/pending)
+   * - DR-24
+     - At fast_hot the off tail switches of the low-gain units pass current
+       in high gain, which lengthens the return and lifts the baseline.
+     - moderate
+     - Same root as DR-20, not fixed. With the tried fix the noise
+       testbench at fast_hot gave 278.0 mV and 185.4 ns against 257.9 mV
+       and 151.9 ns (both cells extracted, design notes, section 36).
+     - noise testbench at fast_hot (tau_f, baseline)

@@ -137,7 +137,7 @@ Two commands do everything on a fresh machine with the PDK under `$PDK_ROOT`:
 
 | command | what it does |
 |---|---|
-| `make run` | netlists the schematics and simulates the whole amplifier at typical, printing its charge gain, pulse shape and ENC |
+| `make run` | netlists the schematics, draws the layouts and simulates the whole amplifier at typical, printing its charge gain, pulse shape and ENC |
 | `make test` | netlists, draws the layouts, runs the measurement tests and `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
 | `make layout` | draws csa_core and krum_fb in Magic into `build/gds/` |
 | `make crossings` | runs the function, wake and bias_start testbenches, outside CI, at the crossing corners of `tools/crossings.toml` (ff at 1.08 V and 40 C, ss at 1.32 V and 40 C, ss devices with bcs passives at slow_cold, ff devices with wcs passives at fast_hot) |
@@ -157,4 +157,4 @@ Two commands do everything on a fresh machine with the PDK under `$PDK_ROOT`:
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `tests/` | tests of the measurement code, their inputs and planted faults |
 | `tools/` | the xschem netlist and Magic layout rules, the layout picture script and the crossing corners |
-| `doc/` | design review, design notes and the layout picture |
+| `doc/` | design review, design notes, corner crossings and the layout pictures |
