@@ -478,8 +478,9 @@ within 0.15 mV or 0.2 points except rows already missed (first_enable_hg
 734.5 to 730.6 mV, lifted_hold_amplitude 7.77 to 9.18 %, acq_end_hit_4 66.7
 to 67.7 mV), and acq_edge fell from 1085 to 147 s (runs side by side, so the
 ratio is indicative). The whole sign-off of that circuit then took 22 min
-wall. Left open: not checked against this revision's pending list, so not
-in it.
+wall. Not in this revision: not checked against its pending list. The
+clean-clone CI run of this revision (krum_fb schematic in the whole circuit,
+no caps) took 21 min 50 s on an otherwise idle 8-core machine.
 
 39. Krummenacher stability testbench with the held tails
 ========================================================
