@@ -357,7 +357,7 @@ level at acquisition (DR-16); it stays.
 Failure: Newton, gmin and source stepping failed at tt once the circuit had
 moved from the copied node sets.
 Cause: node sets from a transient of an earlier circuit.
-Fix: each case runs a 100 us transient from rest and sets 117 named nodes (114 before the nets of note 36)
+Fix: each case runs a 100 us transient from rest and sets 114 named nodes
 from its end (alterparam and reset); the post step refuses a case whose
 operating point is more than 2 mV off the transient on out or the hold node.
 The break at sense is not one-way (Mba drains into sense, and the clamp
