@@ -15,7 +15,7 @@ LAID     := csa_core krum_fb
 GDS      := $(LAID:%=build/gds/%.gds)
 PICTURES := $(LAID:%=doc/%_layout.png)
 
-.PHONY: all netlists lvs-netlists layout pictures run test test-measure signoff clean
+.PHONY: all netlists lvs-netlists layout pictures run test test-measure signoff records clean
 
 all: netlists
 
@@ -72,6 +72,18 @@ crossings: netlists layout
 	@status=0; for corner in $(CROSSING_CORNERS); do \
 	  $(SIGNOFF) sim tools/crossings.toml $(CROSSING_BENCHES) --corner $$corner \
 	    --out build/crossings/$$corner || status=1; \
+	done; exit $$status
+
+# ------------------------------------------------------------------------------
+# Time over threshold and overload records, outside CI
+# ------------------------------------------------------------------------------
+RECORD_BENCHES := tot overload
+RECORD_CORNERS := tt fast_hot
+
+records: netlists layout
+	@status=0; for corner in $(RECORD_CORNERS); do \
+	  $(SIGNOFF) sim tools/records.toml $(RECORD_BENCHES) --corner $$corner -j 2 \
+	    --out build/records/$$corner || status=1; \
 	done; exit $$status
 
 clean:

@@ -49,9 +49,15 @@ Xt5    in5 detector ileak=10n
 Xh5    in5 hit tq=2.3u q=10000
 Cl5    out5 0 20f
 
+* The step cap leaves the 90 ns measure windows empty, so a dummy source
+* places breakpoints at their edges.
+Vmark  marks 0 pwl(0 0 64.9u 0 64.99u 0 94.7u 0 94.99u 0)
+
 .control
 save v(out1) v(out2) v(out3) v(out4) v(out5) v(xa1.acq) v(xa1.xloop.xkrum.hc)
-tran 5n 100u
+* The step cap of 100 ns lifts the default of one print step and cuts the run
+* time. The enable edges and hits set their own breakpoints.
+tran 5n 100u 0 100n
 
 * end of the window and the hold-node step across it
 let acq_fall = 0

@@ -29,3 +29,11 @@ Vpin   src 0 {level}
 Rpin   src out 1k
 Cpin   out 0 100f
 .ends pin_driver
+
+* ------------------------------------------------------------------------------
+* Detector whose leakage ramps to a new value
+* ------------------------------------------------------------------------------
+.subckt detector_step in cd=50f ileak=1n ileak_after=1n tstep=50u tramp=1u
+Cd     in 0 {cd}
+Il     in 0 pwl(0 {ileak} {tstep} {ileak} {tstep+tramp} {ileak_after})
+.ends detector_step

@@ -46,11 +46,14 @@ Ikrum  0 sense dc 0 ac 0
 * ------------------------------------------------------------------------------
 * Newton fails from scratch on this amplifier, and so does the transient
 * operating point that ngspice falls back on. Each case therefore first runs
-* a 100 us transient from rest with the supply present, which enables the
+* a 200 us transient from rest with the supply present, which enables the
 * amplifier as a first enable does. The last values of every named node become the
 * node sets of the case (alterparam and reset), and Newton then converges on
 * the settled state in a few iterations. A named node that is missing here
 * leaves Newton to find it alone, and with the bias nodes left out it fails.
+* With 100 us, Newton landed at slow_cold in high gain at 0 nA with out at
+* vdd, the input at 0.24 V and the tail above vref (M4 and Ma1 both off),
+* against 0.42 V for out at the end of the transient.
 
 * bench pins
 .param nt_acq=0 nt_acqk=0 nt_acqkn=0 nt_acqn=0 nt_en=0 nt_ib=0 nt_in=0 nt_lg=0
@@ -177,7 +180,7 @@ foreach acquire 0 1
       reset
 
       * settling transient
-      tran 50n 100u uic
+      tran 50n 200u uic
       let last = length(time) - 1
       let value = v(out)[last]
       set settled_out = $&value

@@ -357,13 +357,13 @@ level at acquisition (DR-16); it stays.
 Failure: Newton, gmin and source stepping failed at tt once the circuit had
 moved from the copied node sets.
 Cause: node sets from a transient of an earlier circuit.
-Fix: each case runs a 100 us transient from rest and sets 114 named nodes
-from its end (alterparam and reset); the post step refuses a case whose
-operating point is more than 2 mV off the transient on out or the hold node.
-The break at sense is not one-way (Mba drains into sense, and the clamp
-joins sense to the input in acquisition), but the ratio (Tv + 1)/(Ti + 1)
-stays above -1 and the loop gain and voltage ratio agree within 2.5 deg at
-the crossing.
+Fix: each case runs a 100 us transient from rest (200 us since note 39) and
+sets 114 named nodes from its end (alterparam and reset); the post step
+refuses a case whose operating point is more than 2 mV off the transient on
+out or the hold node. The break at sense is not one-way (Mba drains into
+sense, and until note 39 the clamp joined sense to the input in
+acquisition), but the ratio (Tv + 1)/(Ti + 1) stays above -1 and the loop
+gain and voltage ratio agree within 2.5 deg at the crossing.
 
 33. Settling of the vref chain
 ==============================
@@ -403,48 +403,104 @@ hit rows stay open.
 =========================================================================
 
 Failure: with krum_fb extracted, warm wakes of 5.53, 5.52 and 2.69 mV at 0, 1
-and 10 nA at tt (signoff sim).
-Cause: in high gain the tails t2 and t3 of the off low-gain units float,
-and hold_n runs 0.58 and 0.53 fF beside them. Its 1.2 V step at each wake
-turns those pairs on for a moment, and they draw charge from hs, the hold
-node. At fast_hot the off tail switches pass current and lengthen the
-return (DR-24).
-First fix, which failed: NMOS followers (vdd to u2, u2 to t2, gates hold_n
-and lg_n) hold each off tail near vdd - VT, with the out-side gates still
-on sense. At the first enable out rails high, turns Mb2 on, and the follower
-feeds hs (hs = t2 = 0.82 V); the warm 10 nA wake was 26.4 mV (tt,
-extracted).
-Second fix, tried: the out-side gates of units 2 and 3 on a net sx that a
-0.3 x 1 um switch joins to sense in low gain and a minimum device ties to
-vss in high gain, with the followers. DRC and LVS pass (5152 um2), hold_n
-then runs 0.22 and 0.24 fF from t2 and t3, and at tt with both cells
-extracted the warm wakes were 3.54, 3.66 and 0.04 mV and the charge gain
-22.85 mV/ke. At fast_hot the noise testbench gave a baseline of 278.0 mV and
-tau_f 185.4 ns against 257.9 mV and 151.9 ns before (the off pairs no longer
-pass current). The whole sign-off run of that circuit with the input device
-of note 37 (both cells extracted) missed three locked rows: high-gain
-linearity 111.6 % at slow_cold, wake_baseline 5.74 mV at fast_hot and
-startup 51.9 us at slow_cold, and the warm wakes reached 25.2, 14.4 and
-5.19 mV at fast_hot; the Krummenacher stability testbench failed as in note
-39. Pull-ups limited to a current are not possible here: a 1 x 0.5 um lv
-NMOS leaks about 1.8 nA at zero VGS at fast_hot.
-Left open: this revision keeps the krum_fb schematic of note 34 in the whole
-circuit.
+and 10 nA at tt (signoff sim), and at fast_hot a return 8 ns shorter and a
+baseline 4 mV lower than with the off units' tail sources turned off.
+Cause: in high gain the tails t2 and t3 of the off low-gain units float, and
+hold_n ran 0.58 and 0.53 fF beside them. Its 1.2 V step at each wake turns
+those pairs on for a moment, and they draw charge from hs, the hold node. At
+fast_hot the 1 x 0.5 um tail switches pass 1.6 nA at zero VGS (ngspice
+operating point, ff, 40 C, 0.6 V across), so the off pairs carry current.
+Tried (signoff sim, krum_fb extracted, other blocks schematic unless said):
 
-37. Charge-gain margin (input device), not taken in
-===================================================
+- NMOS followers (gates hold_n and lg_n) holding each off tail near
+  vdd - VT: at the first enable out rails high, turns Mb2 on, and the
+  follower feeds hs; the warm 10 nA wake was 26.4 mV at tt.
+- The followers with the out-side gates of units 2 and 3 on a net sx, joined
+  to sense in low gain and tied to vss in high gain (5152 um2): warm wakes
+  3.54, 3.66 and 0.04 mV and 22.85 mV/ke at tt; at fast_hot the noise
+  testbench gave a baseline of 278.0 mV and tau_f 185.4 ns against 257.9 mV
+  and 151.9 ns. The whole sign-off of that circuit with the 6 x 0.25 um input
+  device of note 37 missed high-gain linearity (111.6 % at slow_cold),
+  wake_baseline (5.74 mV at fast_hot) and startup (51.9 us at slow_cold), and
+  the Krummenacher stability testbench failed as in note 39.
+- The off tails tied to t1 by lg_n switches (three pairs on one tail in high
+  gain): the tail node carries about 10 fF more wiring, and the acquisition
+  case at 10 nA fell to 42.0, 38.3 and 48.9 deg at tt, slow_cold and
+  fast_hot (krum_fb testbench). With every wiring capacitor of t2 and t3
+  deleted from the extracted netlist it read 46.0 deg at slow_cold.
+- The off tails tied to hs by lg_n switches: margins 46.3, 46.3 and 53.5 deg,
+  but while gated in rests at 0 V and vref is held, so the vref-side devices
+  pass current from the sense-node keeper into the input: gated supply
+  current 319 nA at fast_hot (limit 50), and warm wakes of 11.3 and 12.9 mV
+  at 0 and 1 nA at slow_cold.
+- Putting the tail switches and ties at the start of the boost row, under
+  the pairs, made the tail tracks no shorter (the pairs of units 2 and 3 lie
+  13 and 21 um along the pair row) and added 3 fF from hs to lg_n.
+- The tie to hs through two minimum devices in series, gated by lg_n and
+  hold_n (closed in high gain on an enabled pixel only), with minimum-size
+  tail switches: the krum_fb configuration passes (49.5, 49.1 and 56.2 deg),
+  gated current 40.0 nA at fast_hot, and hold_n runs 0.04, 0.30 and 0.23 fF
+  from t1, t2 and t3 and 0.43 fF from hs (extracted). The whole sign-off with
+  both cells extracted missed three locked rows: high-gain linearity 19.5 %
+  at slow_cold, wake_baseline 7.67 mV at fast_hot and startup 56.7 us at
+  slow_cold, with the first enable at slow_cold 1072 mV (636 mV before) and
+  warm wakes of 13.7 mV (0 nA) and 8.5 mV (10 nA) at fast_hot. With the
+  krum_fb schematic of this circuit in the whole circuit, the warm wake at
+  0 nA at fast_hot was 203 mV. Cause as far as found: with its tail on hs,
+  the vref-side device of an off unit passes current into the input when
+  vref is not below the input (0.8 nA for a 0.3 x 1 um device at zero VGS at
+  ff, 40 C), and at 0 nA no leakage takes that current away.
 
-Failure: 22.85 mV/ke in high gain at tt with both cells extracted (circuit of
-note 36), against at least 22.7 mV/ke (function bench).
-Cause: runs of one knob at a time (function bench, tt, extracted netlists
-edited outside the sign-off) showed that the deficit follows the input
+DR-24, noise testbench at fast_hot, both cells extracted (signoff sim): with
+the series tie and minimum tail switches tau_f was 232.8 ns and the baseline
+247.9 mV, against 151.9 ns and 257.9 mV with the drawn cell of note 34. The
+off pairs then carry no current, so the return runs on unit 1's tail alone.
+
+- One pair for both ranges (both cells extracted, with the 6 x 0.25 um
+  input device of note 37): the pairs of units 2 and 3 removed,
+  their tail switches joining t1 in low gain, so unit 1's pair carries 3 IK
+  there and no pair is ever off with a floating tail. The krum_fb
+  configuration passed (45.7, 48.0 and 60.8 deg at slow_cold, tt and
+  fast_hot) and at tt the warm wakes were 0.58, 0.04 and 2.27 mV (10 x 0.2
+  um device) with 23.25 mV/ke of high-gain charge gain. The whole sign-off
+  met 35 of 70 rows: at slow_cold the first enable left out at vdd in high
+  gain (charge gain 0.09 mV/ke, linearity not measured), and at fast_hot
+  wake_baseline read 7.11 mV and the warm wakes 13.3, 10.3 and 6.6 mV. With
+  the same circuit as a schematic the slow_cold function testbench met
+  (22.42 mV/ke) and wake_baseline at fast_hot read 4.69 mV, but the warm
+  wake at 0 nA at fast_hot read 126.8 mV. Minimum switches in the off M6
+  legs (M62, M63) left fast_hot at 8.08 mV (wake) and 13.9, 11.0 and 7.5 mV
+  (warm). The drawn cell of note 34 extracted with the 10 x 0.2 um device
+  also misses wake_baseline at fast_hot (6.43 mV), with its first enable at
+  slow_cold met (21.46 mV/ke).
+  Cause as far as found: at fast_hot, out 5 us after a wake (where the
+  acquisition boost has left it) sits 6 to 8 mV below its settled level,
+  where the unit pair alone holds it; the leakage of the off units' pairs
+  and tail switches had been part of the unit's balance there (DR-24), and
+  without it the boost's null and the unit's part. At slow_cold the
+  first enable depends on how far the hold node falls during acquisition.
+
+Left open: this revision keeps the krum_fb circuit of note 34, with the
+acquisition clamp on a pin of its own (note 39), and the whole circuit its
+schematic. A tie or a single pair needs the boost's null brought onto the
+unit's at fast_hot first, which is the same work as the acquisition freeze
+of note 35.
+
+37. Charge-gain margin
+======================
+
+Failure: 22.76 mV/ke in high gain at tt with both cells extracted (function
+bench, krum_fb with the series tie of note 36), 22.66 mV/ke with the drawn
+cell of note 34, against at least 22.7 mV/ke and an aim of 23.2.
+Cause: runs of one knob at a time showed that the deficit follows the input
 node's capacitance more than the load on out: +5 fF on the input cost
 0.57 %, +5 fF on out 0.26 %, and the 2.3 fF of csa_core's input wiring
 0.74 %. The NMOS side sets the core's output resistance (open-loop gain 308
 with the PMOS cascode and 320 with an ideal load, ngspice AC of the
 schematic core), so a cascoded PMOS load would not help; a 32 x 4 um NMOS
 cascode gave 22.74 mV/ke and 20 % more core current 22.81 mV/ke.
-Attempts on the input device (W x L, signoff sim, tt, both cells extracted):
+Attempts on the input device (W x L, signoff sim, tt, both cells extracted,
+krum_fb with the followers of note 36):
 
 ==========  ==========  ==========================================
 device      mV/ke, tt   outcome
@@ -457,15 +513,40 @@ device      mV/ke, tt   outcome
                         testbench at slow_cold reads -179 deg at
                         100 Hz (locked row not measured)
 6 x 0.25    23.39       VGS 0.353 V; stability 67.5 / 63.5 deg at
-                        slow_cold, core testbench 89.0 deg; the
-                        sign-off run of note 36 missed locked rows
+                        slow_cold, core testbench 89.0 deg
 8 x 0.2     23.06       not run further
 ==========  ==========  ==========================================
 
-Left open: the input device stays 10 x 0.2 um in this revision.
+Tried: the 6 x 0.25 um input device (both halves redrawn, DRC and LVS clean)
+with the series-tie cell of note 36 gave 23.31 mV/ke at tt, but the
+Krummenacher stability testbench then gives no margin with either krum_fb:
+with the series-tie cell the low-gain acquisition case at fast_hot reads
+-153.7 deg at 100 Hz, with (Tv + 1)/(Ti + 1) at -1.02, so the break at sense
+is not one-way (note 39); with the drawn cell of note 34 the operating point
+at slow_cold put out at 1.08 V against 0.42 V in its settling transient. As
+far as found, the input then sits further above out, and the acquisition
+clamp between them conducts.
+Tried again with the clamp on its own pin (note 39): with the drawn cell of
+note 34 extracted and the 6 x 0.25 um device, the Krummenacher stability
+testbench met at tt and fast_hot (49.5 and 58.4 deg), but at slow_cold the
+operating point of the high-gain active case at 0 nA put out at 1.0799 V
+against 0.4225 V in its settling transient; a transient operating point in
+its place (optran, 50 ns step) stopped with a time step too small, and a
+200 us settling transient, which cured the same case with the 10 x 0.2 um
+device, left it at 1.0799 V against 0.4227 V. The whole
+circuit with krum_fb as its schematic met every row it ran before the run
+was stopped (function, wake, linearity, stability): 23.73, 22.34 and
+24.59 mV/ke at tt, slow_cold and fast_hot, wake_baseline 0.76, 0.14 and
+2.45 mV. With the single-pair cell of note 36 the device gave 23.25 mV/ke
+at tt with both cells extracted. The core stability testbench with this
+device needs a 20 ns step in its transient operating point at slow_cold
+(10 ns stopped at 0 nA in high gain; 89.1 deg with 20 ns).
+Left open: the input device stays 10 x 0.2 um; the 6 x 0.25 um device waits
+for an operating point of the Krummenacher stability testbench that holds
+at slow_cold.
 
-38. Testbench run time (not taken in)
-=====================================
+38. Testbench run time
+======================
 
 Failure: the clean-clone CI run took 35 min 9 s on 8 cores, against 30
 minutes; acq_edge alone took 500 to 617 s a corner.
@@ -477,27 +558,57 @@ every averaging window. On the circuit of note 36 every figure at tt stayed
 within 0.15 mV or 0.2 points except rows already missed (first_enable_hg
 734.5 to 730.6 mV, lifted_hold_amplitude 7.77 to 9.18 %, acq_end_hit_4 66.7
 to 67.7 mV), and acq_edge fell from 1085 to 147 s (runs side by side, so the
-ratio is indicative). The whole sign-off of that circuit then took 22 min
-wall. Not in this revision: not checked against its pending list. The
-clean-clone CI run of this revision (krum_fb schematic in the whole circuit,
-no caps) took 21 min 50 s on an otherwise idle 8-core machine.
+ratio is indicative).
+Fix: the cap and the breakpoint source on acq_edge, and on the new wake_leak
+testbench. In the make signoff run of this revision acq_edge took 69 to 135 s
+a corner, and its rows moved by at most 0.36 mV against the figures recorded
+for the run without the cap (acq_end_hit_4 35.1 to 35.5 mV at tt, every other
+acq_edge figure within about 0.15 mV). The other testbenches keep the default
+cap.
+The clean-clone CI run of this revision's circuit with the cap and wake_leak
+(commit ee9d7fa, empty HOME, 8 cores) took 27 min 19 s, against 21 min 50 s
+for the run before the change (no cap, no wake_leak). With both cells
+extracted (the series-tie cell of note 36) make signoff alone took 35 min
+10 s, so that circuit would need more cuts. This revision's make signoff
+(krum_fb schematic in the whole circuit, the Krummenacher testbench settling
+200 us a case) took 26 min 56 s on 8 cores with nothing beside it.
 
-39. Krummenacher stability testbench with the held tails
-========================================================
+39. Break of the Krummenacher stability testbench in acquisition
+================================================================
 
-Failure: with the circuit of note 36 the Krummenacher stability testbench
-(krum_fb extracted, other blocks schematic) gave no margin at slow_cold and
-fast_hot: the acquisition cases read -143 to -180 deg at 100 Hz at fast_hot,
-and at slow_cold the operating point of hg_krum10 put out 3.4 mV from its
-settling transient. At tt it gave 50.8 deg, once node sets for the new nets
-and a 1 Tohm shunt per node were added.
-Cause, as far as found: in the acquisition state the feedback clamp and the
-boost's vref-side drain tie sense to out and the input, so the break at
-sense is bilateral; the ratio (Tv + 1)/(Ti + 1) at 100 Hz, -0.70 to -0.83
-on the circuit of note 32, became -0.94 to -1.47 at fast_hot, where the
-combined loop gain changes sign.
-Tried: the off units' vref-side gates at vss (ratio -1.56 and -1.80 at
-fast_hot, worse); a separate pin for the drains that return to out, so that
-sense carries gates only (the whole-circuit stability testbench then read
-margins above 360 deg, and this testbench still failed).
-Left open, with the circuit of note 36.
+Failure: with the 6 x 0.25 um input device of note 37, and with the
+single-pair cell of note 36 at fast_hot, the acquisition cases of the
+Krummenacher stability testbench gave no margin: the loop gain read -143 to
+-180 deg at 100 Hz, with (Tv + 1)/(Ti + 1) between -1.02 and -1.41, where
+the landed circuit read -0.70 to -0.83.
+Cause: (Tv + 1)/(Ti + 1) is the ratio of the impedances on the two sides of
+the break. In acquisition the clamp diodes join sense to the input, so a
+local loop, sense to the boost, the hold node, M4, the input and back
+through the clamp, makes the sense side a negative conductance; once the
+ratio passes -1 the return ratio changes sign and a phase margin read from
+it means nothing. The loop itself was stable: transients of the same decks
+(fast_hot, 10 nA, acquisition held, 1000 e) peaked at 20.7 mV in high gain
+and 8.56 mV in low gain and returned without ringing, below 0.1 mV within
+3 us.
+Tried: the boost's vref-side drain on a pin of its own, so that sense
+carries gates only. The boost's drain-induced barrier lowering then closes a
+loop outside the break (out, Mba, the boost tail, hb, the hold node, M4, the
+input, the core) with a DC gain near 1, and the return ratio read -34 at DC
+in acquisition at tt. A cascode on that drain has no room: out sits at
+0.34 V and the boost tail at 0.21 V.
+Fix: the acquisition clamp (Mcu, Mcds) on its own pin, out, joined to out at
+the top level, so that sense carries only the unit and boost pairs and the
+clamp loop stays closed on the out side. With the single-pair cell as a
+schematic the ratio in acquisition fell to -0.01 to -0.19 and the margins
+read 55.5 deg at least at tt and 67.2 deg at fast_hot (ngspice runs of the
+testbench's deck). The circuit is unchanged. With the drawn cell of note
+34 and the 10 x 0.2 um input device the lowest margins moved from 51.8,
+49.9 and 55.4 deg to 49.4, 47.5 and 58.4 deg at tt, slow_cold and fast_hot
+(signoff run of krum_fb, the acquisition case at 10 nA in high gain lowest
+at tt and slow_cold), and at slow_cold the operating point of the
+high-gain active case at 0 nA then landed with out at vdd, the input at
+0.24 V and the tail above vref (M4 and Ma1 both off), against 0.42 V for
+out at the end of its 100 us settling transient; a 200 us transient cured
+it. The whole-circuit stability testbench, whose cases are all in the
+active state, gave the same margins as before (71.8 and 67.9 deg at
+fast_hot, signoff sim).

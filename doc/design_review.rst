@@ -196,11 +196,18 @@ The following table lists every finding.
        couples onto them, so their pairs draw charge from hs, the hold
        node. Warm wakes 5.53 / 5.52 / 2.69 mV at 0 / 1 / 10 nA at tt.
      - serious
-     - Not fixed in this revision. Followers on the off tails with the
-       out-side gates of units 2 and 3 on a switched net were drawn and
-       run; they met the warm wakes at tt but missed locked rows at
-       slow_cold and fast_hot (design notes, sections 36 and 39). The
-       whole circuit keeps the krum_fb schematic.
+     - Not fixed in this revision. Five fixes were drawn and run with the
+       cell extracted (design notes, section 36): followers on the off
+       tails; tails tied to t1, which cost the Krummenacher margin (38.3 deg
+       at slow_cold); tails tied to hs, which drew 319 nA gated at fast_hot;
+       tails tied to hs only on an enabled pixel, which missed three locked
+       rows (linearity_high_gain, wake_baseline, startup); and one pair for
+       both ranges, with no off pair at all, which passed the krum_fb
+       configuration and gave warm wakes of 0.58 / 0.04 / 2.27 mV at tt, but
+       missed the first enable at slow_cold and the wakes at fast_hot
+       (wake_baseline 7.11 mV). The drawn cell of note 34 extracted misses
+       wake_baseline at fast_hot too (6.43 mV). The whole circuit keeps the
+       krum_fb schematic.
      - wake_warm and wake testbenches (krum_fb schematic); the runs of the
        design notes, section 36
    * - DR-21
@@ -208,27 +215,33 @@ The following table lists every finding.
        615 ns at 0 / 1 / 10 nA), because M4 follows the hold node's share
        of each return with its gm.
      - serious
-     - Not fixed and not yet recorded in this revision.
-     - none yet (listed in signoff/pending)
+     - Not fixed. Recorded at 0, 1 and 10 nA in both ranges at tt and
+       fast_hot (Time over threshold and overload records, section 1).
+     - tot testbench, make records (outside CI)
    * - DR-22
      - Leakage changed while gated: the pre-charge clamp only raises M4's
        current, and the boost moves the hold node at its tail current over
        C_hold, so a large change is not learned within the window.
      - serious
-     - Not fixed; no rows yet in this revision.
-     - none yet (listed in signoff/pending)
+     - Not fixed. Own rows for 10 -> 0, 0 -> 10 and 1 -> 2 nA in high gain
+       at the three corners; the misses stand in signoff/pending.
+     - wake_leak testbench, gated_leak rows
    * - DR-23
      - 300 ke in high gain at 10 nA leaves out far below its baseline for
        tens of microseconds; a 10 nA leakage step in 1 us while enabled
        puts out at vdd for more than 10 us.
      - moderate
-     - Not fixed and not yet recorded in this revision.
-     - none yet (listed in signoff/pending)
+     - Not fixed. Recorded at tt and fast_hot (Time over threshold and
+       overload records, section 2).
+     - overload testbench, make records (outside CI)
    * - DR-24
      - At fast_hot the off tail switches of the low-gain units pass current
-       in high gain, which lengthens the return and lifts the baseline.
+       in high gain: with their tail sources off, tau_f went from 134 to
+       142 ns and the baseline rose 4 mV (noise testbench).
      - moderate
-     - Same root as DR-20, not fixed. With the tried fix the noise
-       testbench at fast_hot gave 278.0 mV and 185.4 ns against 257.9 mV
-       and 151.9 ns (both cells extracted, design notes, section 36).
+     - Same root as DR-20, not fixed. Minimum-size tail switches pass 55 pA
+       at zero VGS at ff, 40 C, against 1.6 nA. With them and the last tie
+       of DR-20 the noise testbench at fast_hot gave tau_f 232.8 ns and a
+       baseline of 247.9 mV, against 151.9 ns and 257.9 mV (both cells
+       extracted, design notes, section 36).
      - noise testbench at fast_hot (tau_f, baseline)

@@ -104,7 +104,7 @@ set row_switch [list \
     {nmos 11.2 5    1 {c3 vss} vbk}]
 
 # Unit pairs side by side between dummies, then the feedback clamp. Every
-# pin of a net that follows out (sense, the pair tails) leaves the pair row
+# pin of a net that follows out (sense, out, the pair tails) leaves the pair row
 # downwards into the boost channel, and cu and cd are joined on Metal1 beside
 # their devices, so that the input track above the row is crossed by quiet
 # nets only. Any fF from the input to those nets adds to the 6 fF feedback
@@ -117,13 +117,13 @@ foreach a $pair_a b $pair_b {
 }
 lappend row_pair \
     {nmos 0.3  0.13 1 {in cu} acq} \
-    {nmos 0.3  0.5  1 {cu sense} sense down} \
-    {nmos 0.3  0.13 1 {sense cd} acq} \
+    {nmos 0.3  0.5  1 {cu out} out down} \
+    {nmos 0.3  0.13 1 {out cd} acq} \
     {nmos 0.3  0.5  1 {cd in} in} \
     {nmos 0.15 0.13 1 {in in} acq_n} \
     {nmos 0.15 0.13 1 {nc c1} prech} \
     {nmos 0.15 0.13 1 {c2 nc} prech}
-set links_pair {cu local cd local t1 down t2 down t3 down sense down hs drop}
+set links_pair {cu local cd local t1 down t2 down t3 down sense down out down hs drop}
 
 # Boost pair as two halves of five fingers each, ABBA between dummies, with
 # the outer halves mirrored so that both devices share one centroid. The bus
@@ -437,7 +437,7 @@ dict for {net span} $reach {
 }
 # Quiet nets keep their columns and tracks away from the control lines,
 # whose edges would otherwise kick the hold node and the input.
-set quiet {in sense hs hb hnode vref tb}
+set quiet {in sense out hs hb hnode vref tb}
 set loud  {acq acq_n hold hold_n prech on off lg lg_n}
 
 proc column_space {net other} {
@@ -839,7 +839,7 @@ rect metal6 [expr {$x_hc - 0.9}] [expr {$y_r_end - 0.9}] [expr {$x_hc + 0.9}] $y
 # ------------------------------------------------------------------------------
 # Every net with a track is named on it, so that the extracted netlist keeps
 # the schematic's names; the ports are those of the schematic, in its order.
-set port_order {vdd vss in sense vref vbk vbk6 lg lg_n hold hold_n prech acq acq_n on off}
+set port_order {vdd vss in sense vref vbk vbk6 lg lg_n hold hold_n prech acq acq_n on off out}
 set named {}
 foreach pin $pins {
     lassign $pin channel net x y

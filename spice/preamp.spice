@@ -5,7 +5,8 @@
 * ------------------------------------------------------------------------------
 * Open-loop level
 * ------------------------------------------------------------------------------
-* The core input (inc), the Krummenacher sense input (sense) and the
+* The core input (inc), the Krummenacher sense input (sense: the unit and
+* boost pairs; the acquisition clamp joins out on a pin of its own) and the
 * acquisition controls into krum_fb (acqk, acqk_n) are ports of their own, so
 * a stability testbench can break either loop and hold the acquisition state.
 * preamp closes all of them.
@@ -20,7 +21,7 @@ Xbias  vdd vss ibias en vbp vcp vcn vbk vbk6 vref off on hold hold_n prech prech
 Xcore  vdd vss inc out vbp vcp vcn csa_core
 Xrange vdd vss in out low_gain low_gain_n hold hold_n off lg lg_n range_sw
 Xkrum  vdd vss in sense vref vbk vbk6 lg lg_n hold hold_n prech acqk acqk_n on off
-+      krum_fb
++      out krum_fb
 
 * wiring between blocks, about 20 um of control line each
 Cw_acq     acqk     vss 2f

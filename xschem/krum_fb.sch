@@ -43,6 +43,7 @@ C {devices/ipin.sym} 0 480 0 0 {name=p13 lab=acq}
 C {devices/ipin.sym} 0 520 0 0 {name=p14 lab=acq_n}
 C {devices/ipin.sym} 0 560 0 0 {name=p15 lab=on}
 C {devices/ipin.sym} 0 600 0 0 {name=p16 lab=off}
+C {devices/iopin.sym} 0 640 0 0 {name=p17 lab=out}
 C {sg13g2_pr/sg13_lv_nmos.sym} 380 100 0 0 {name=Ma1 w=0.3u l=1u model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 400 70 1 0 {name=l1 lab=in}
 C {devices/lab_pin.sym} 360 100 0 0 {name=l2 lab=vref}
@@ -302,12 +303,12 @@ C {devices/lab_pin.sym} 1080 3560 1 0 {name=l255 lab=ks}
 C {devices/lab_pin.sym} 1040 3590 0 0 {name=l256 lab=on}
 C {devices/lab_pin.sym} 1080 3620 3 0 {name=l257 lab=vss}
 C {devices/lab_pin.sym} 1080 3590 0 1 {name=l258 lab=vss}
-T {Feedback clamp, acquisition only} 300 3720 0 0 0.35 0.35 {}
+T {Feedback clamp, acquisition only, on its own out pin: the Krummenacher sense input carries only the pairs} 300 3720 0 0 0.35 0.35 {}
 T {diodes between out and in carry a large leakage error, so in stays near its operating point} 300 3740 0 0 0.25 0.25 {}
 T {and the boost does not wind up; half-size dummy on in} 300 3760 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 380 3850 0 0 {name=Mcu w=0.3u l=0.5u model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 400 3820 1 0 {name=l259 lab=sense}
-C {devices/lab_pin.sym} 360 3850 0 0 {name=l260 lab=sense}
+C {devices/lab_pin.sym} 400 3820 1 0 {name=l259 lab=out}
+C {devices/lab_pin.sym} 360 3850 0 0 {name=l260 lab=out}
 C {devices/lab_pin.sym} 400 3880 3 0 {name=l261 lab=cu}
 C {devices/lab_pin.sym} 400 3850 0 1 {name=l262 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 610 3850 0 0 {name=Mcus w=0.3u l=0.13u model=sg13_lv_nmos spiceprefix=X}
@@ -323,7 +324,7 @@ C {devices/lab_pin.sym} 850 3850 0 1 {name=l270 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1060 3850 0 0 {name=Mcds w=0.3u l=0.13u model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1080 3820 1 0 {name=l271 lab=cd}
 C {devices/lab_pin.sym} 1040 3850 0 0 {name=l272 lab=acq}
-C {devices/lab_pin.sym} 1080 3880 3 0 {name=l273 lab=sense}
+C {devices/lab_pin.sym} 1080 3880 3 0 {name=l273 lab=out}
 C {devices/lab_pin.sym} 1080 3850 0 1 {name=l274 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1280 3850 0 0 {name=Mcdi w=0.15u l=0.13u model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1300 3820 1 0 {name=l275 lab=in}

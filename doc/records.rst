@@ -1,0 +1,60 @@
+===========================================
+Time over threshold and overload records
+===========================================
+
+These records are too long for CI. ``make records`` runs the tot and overload
+testbenches (configuration ``tools/records.toml``, which takes every block,
+corner and option of the whole-circuit sign-off) at tt and fast_hot. Each
+figure below comes from that run on 24 December 2026, on the schematic of
+bias_gate, range_sw and krum_fb with the extracted csa_core. Nothing here is
+held to a limit; the findings are DR-21 and DR-23 of the design review, and
+neither is fixed in this revision.
+
+1. Time over threshold
+======================
+
+Each amplifier takes a 1000 e hit at 40 us, whose peak above the baseline sets
+the threshold, and then a full-scale hit at 50 us (10 ke in high gain, 30 ke
+in low gain). The time over threshold is the time between the rising and the
+falling crossing of that threshold above the baseline just before the
+full-scale hit (tot testbench, detector 50 fF).
+
+=================  ===========  =========  =========  =========
+range, charge      corner       0 nA       1 nA       10 nA
+=================  ===========  =========  =========  =========
+high gain, 10 ke   tt           698.0 ns   687.0 ns   626.7 ns
+high gain, 10 ke   fast_hot     353.7 ns   351.2 ns   334.8 ns
+low gain, 30 ke    tt           752.5 ns   741.5 ns   665.6 ns
+low gain, 30 ke    fast_hot     689.3 ns   677.3 ns   605.1 ns
+=================  ===========  =========  =========  =========
+
+The threshold was 23.2 mV in high gain and 8.43 mV in low gain at tt (23.4 to
+23.5 mV and 9.07 mV at fast_hot). At tt the time over threshold falls by 10 %
+in high gain and 12 % in low gain from 0 to 10 nA (DR-21, which traces it to
+the hold node's share of each return, followed by M4 with a gm that grows
+with the leakage). At fast_hot in high gain it is about half its tt value;
+this run does not separate the causes (the tail current, and the off
+low-gain units' tail switches, which pass current at that corner, DR-24).
+
+2. Overload and leakage step
+============================
+
+The overload case takes a 300 ke hit in high gain at 10 nA at 40 us. The step
+case ramps the detector leakage from 0 to 10 nA in 1 us at 40 us on an enabled
+amplifier in high gain. The band is 5 mV around the 10 nA baseline before the
+hit; the settling time counts from 40 us to the last crossing of a band edge.
+
+==============================================  =========  =========
+figure (overload testbench)                     tt         fast_hot
+==============================================  =========  =========
+undershoot below the baseline after 300 ke      326.3 mV   244.9 mV
+out against its baseline 20 us after the hit    -326.2 mV  -244.7 mV
+300 ke hit back within 5 mV                     42.4 us    39.5 us
+time with out within 0.1 V of vdd, 10 nA step   9.3 us     0 us
+10 nA step back within 5 mV                     19.7 us    10.1 us
+==============================================  =========  =========
+
+After 300 ke, out still sits 11 mV (tt) and 14 mV (fast_hot) above vss 20 us
+after the hit; DR-23 traces this to the hold node's share of the hit, which
+is restored at IK/2 over C_hold. The leakage step holds out within 0.1 V of
+vdd for 9.3 us at tt, and at fast_hot out does not reach that band.
