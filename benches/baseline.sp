@@ -34,16 +34,16 @@ Xlg10  in4 out4 en hi lo ib4 vdd 0 preamp
 Xdet4  in4 detector ileak=10n
 Cl4    out4 0 20f
 
-* The supply ramps, enable rises 1 us after it, and the baselines are read,
-* 74 us later, after the startup (under 35 us at every corner) and some ten
+* The supply ramps, enable rises 1 us after it, and the baselines are read
+* 54 us later, after the startup (under 35 us at every corner) and some five
 * time constants of the hold loop.
 .control
 save v(out1) v(out2) v(out3) v(out4)
-tran 20n 80u 0 100n
-meas tran b1 avg v(out1) from=76u to=80u
-meas tran b2 avg v(out2) from=76u to=80u
-meas tran b3 avg v(out3) from=76u to=80u
-meas tran b4 avg v(out4) from=76u to=80u
+tran 20n 60u 0 100n
+meas tran b1 avg v(out1) from=56u to=60u
+meas tran b2 avg v(out2) from=56u to=60u
+meas tran b3 avg v(out3) from=56u to=60u
+meas tran b4 avg v(out4) from=56u to=60u
 let shift_hg = abs(b2 - b1) * 1000
 let shift_lg = abs(b4 - b3) * 1000
 let vout = b1 * 1000

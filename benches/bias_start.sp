@@ -35,9 +35,15 @@ Cl2    out2 0 20f
 
 * Errors are taken 2.5 us after each enable edge against the last 2 us of the
 * run, when both amplifiers have been enabled for 40 us or more.
+* The step cap leaves the measure windows and points without time points of
+* their own, so a dummy source places breakpoints at them.
+Vmark  marks 0 pwl(0 0 22.5u 0 82.5u 0 120u 0 122u 0)
+
 .control
 save v(xamp1.xloop.prech) v(xamp1.acq) v(xamp1.acq_n) v(xamp2.xloop.prech) v(xamp2.acq) v(xamp1.xloop.vbk) v(xamp1.xloop.vbk6) v(xamp1.xloop.vref) v(xamp2.xloop.vbk) v(xamp2.xloop.vbk6) v(xamp2.xloop.vref) v(vdd)
-tran 5n 122u
+* The step cap of 100 ns lifts the default of one print step and cuts the run
+* time. The enable edges and hits set their own breakpoints.
+tran 5n 122u 0 100n
 
 * sequencer edges
 let half = v(vdd)[length(v(vdd)) - 1] / 2

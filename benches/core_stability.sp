@@ -38,9 +38,10 @@ Vkrum  out sense dc 0
 .control
 * Where Newton fails, the operating point comes from a 200 us transient, so
 * that the hold loop has settled as it does after a power-up. Its step is
-* 10 ns because 50 ns, and with the acquisition boost 20 ns, stopped with a
-* time step too small at slow_cold on the extracted core.
-optran 1 1 1 10n 200u 0
+* 20 ns: 50 ns stopped with a time step too small at slow_cold on the
+* extracted core, and so did 10 ns at 0 nA in high gain with the 6 x 0.25 um
+* input device.
+optran 1 1 1 20n 200u 0
 op
 let vsup = v(vdd)
 set vs = $&vsup

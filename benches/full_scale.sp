@@ -38,9 +38,15 @@ Xt2    in2 detector ileak=10n
 Xq2    in2 train qfull=30000
 Cl2    out2 0 20f
 
+* The step cap leaves the measure windows and points without time points of
+* their own, so a dummy source places breakpoints at them.
+Vmark  marks 0 pwl(0 0 44.9u 0 44.99u 0 59.5u 0 59.99u 0 60.9u 0 60.99u 0 61.9u 0 61.99u 0 64.9u 0 64.99u 0)
+
 .control
 save v(out1) v(out2)
-tran 5n 72u 30u
+* The step cap of 100 ns lifts the default of one print step and cuts the run
+* time. The enable edges and hits set their own breakpoints.
+tran 5n 72u 30u 100n
 foreach k 1 2
   let before = -10
   let after = 10

@@ -119,7 +119,7 @@ Ikrum  0 sense dc 0 ac 0
 .param nk_c1=0 nk_c2=0 nk_c3=0 nk_cd=0 nk_cu=0 nk_hb=0 nk_hc=0 nk_hnode=0
 + nk_hs=0 nk_j2=0 nk_j3=0 nk_k1=0 nk_k2=0 nk_k3=0 nk_kb=0 nk_kd=0 nk_kq=0
 + nk_kr=0 nk_ks=0 nk_nc=0 nk_r62=0 nk_r63=0 nk_s6b=0 nk_s61=0 nk_s62=0 nk_s63=0
-+ nk_t1=0 nk_t2=0 nk_t3=0 nk_tb=0
++ nk_t1=0 nk_tb=0
 .nodeset v(xamp.xkrum.c1)={nk_c1} v(xamp.xkrum.c2)={nk_c2}
 + v(xamp.xkrum.c3)={nk_c3} v(xamp.xkrum.cd)={nk_cd} v(xamp.xkrum.cu)={nk_cu}
 + v(xamp.xkrum.hb)={nk_hb} v(xamp.xkrum.hc)={nk_hc}
@@ -130,9 +130,12 @@ Ikrum  0 sense dc 0 ac 0
 + v(xamp.xkrum.ks)={nk_ks} v(xamp.xkrum.nc)={nk_nc} v(xamp.xkrum.r62)={nk_r62}
 + v(xamp.xkrum.r63)={nk_r63} v(xamp.xkrum.s6b)={nk_s6b}
 + v(xamp.xkrum.s61)={nk_s61} v(xamp.xkrum.s62)={nk_s62}
-+ v(xamp.xkrum.s63)={nk_s63} v(xamp.xkrum.t1)={nk_t1} v(xamp.xkrum.t2)={nk_t2}
-+ v(xamp.xkrum.t3)={nk_t3} v(xamp.xkrum.tb)={nk_tb}
++ v(xamp.xkrum.s63)={nk_s63} v(xamp.xkrum.t1)={nk_t1} v(xamp.xkrum.tb)={nk_tb}
 
+* A 1 Tohm shunt on every node, as in the core and whole-circuit stability
+* testbenches: without it the settling transient from uic stopped at tt with
+* a time step too small where the pre-charge timer ends.
+.options rshunt=1e12
 .control
 * loop signals and the named nodes
 save vkrum#branch acq acqk acqkn acqn en ib in lg lgn out sense xdac.pref
@@ -156,7 +159,7 @@ save vkrum#branch acq acqk acqkn acqn en ib in lg lgn out sense xdac.pref
 + xamp.xkrum.k2 xamp.xkrum.k3 xamp.xkrum.kb xamp.xkrum.kd xamp.xkrum.kq
 + xamp.xkrum.kr xamp.xkrum.ks xamp.xkrum.nc xamp.xkrum.r62 xamp.xkrum.r63
 + xamp.xkrum.s6b xamp.xkrum.s61 xamp.xkrum.s62 xamp.xkrum.s63 xamp.xkrum.t1
-+ xamp.xkrum.t2 xamp.xkrum.t3 xamp.xkrum.tb
++ xamp.xkrum.tb
 
 foreach acquire 0 1
   foreach low_gain 0 1
@@ -220,7 +223,7 @@ foreach acquire 0 1
         alterparam nb_{$node} = $volts
       end
       foreach node c1 c2 c3 cd cu hb hc hnode hs j2 j3 k1 k2 k3 kb kd kq kr ks
-+       nc r62 r63 s6b s61 s62 s63 t1 t2 t3 tb
++       nc r62 r63 s6b s61 s62 s63 t1 tb
         let value = v(xamp.xkrum.{$node})[last]
         set volts = $&value
         alterparam nk_{$node} = $volts

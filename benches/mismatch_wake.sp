@@ -21,9 +21,15 @@ Cl2    out2 0 20f
 
 * The settled value is read 30 us after the wake, some five time constants
 * of the hold loop.
+* The step cap leaves the averaging windows empty, so a dummy source
+* places breakpoints at their edges.
+Vmark  marks 0 pwl(0 0 64.9u 0 64.99u 0 89.7u 0 89.99u 0)
+
 .control
 save v(out1) v(out2)
-tran 5n 90u
+* The step cap of 100 ns lifts the default of one print step and cuts the run
+* time. The enable edges and hits set their own breakpoints.
+tran 5n 90u 0 100n
 foreach k 1 2
   let early = -10
   let settled = 10

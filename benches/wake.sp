@@ -25,9 +25,15 @@ Iq     in 0 pwl(0 0
 + {twake+35u} 0 {twake+35u+0.1n} {4000*qe} {twake+35u+1n} {4000*qe} {twake+35u+1.1n} 0)
 Cl     out 0 20f
 
+* The step cap leaves the averaging windows empty, so a dummy source
+* places breakpoints at their edges.
+Vmark  marks 0 pwl(0 0 114.9u 0 114.99u 0 144.7u 0 144.99u 0)
+
 .control
 save v(out)
-tran 5n 150u
+* The step cap of 100 ns lifts the default of one print step and cuts the run
+* time. The enable edges and hits set their own breakpoints.
+tran 5n 150u 0 100n
 meas tran early avg v(out) from=114.9u to=114.99u
 meas tran settled avg v(out) from=144.7u to=144.99u
 meas tran peak_early max v(out) from=115u to=116u

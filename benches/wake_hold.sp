@@ -22,9 +22,15 @@ Cl6    out6 0 20f
 Vpull  pull_s 0 pwl(0 {vdd} 45u {vdd} 45.01u 0 55u 0 55.01u {vdd})
 XMpull xa6.xloop.xkrum.hc pull_s vdd vdd sg13_lv_pmos w=1u l=0.13u
 
+* The step cap leaves the averaging windows empty, so a dummy source
+* places breakpoints at their edges.
+Vmark  marks 0 pwl(0 0 64.9u 0 64.99u 0 94.7u 0 94.99u 0)
+
 .control
 save v(out5) v(out6)
-tran 5n 100u
+* The step cap of 100 ns lifts the default of one print step and cuts the run
+* time. The enable edges and hits set their own breakpoints.
+tran 5n 100u 0 100n
 * A measure that fails keeps these values, which give errors far off limit.
 foreach k 5 6
   let early = -10

@@ -18,9 +18,15 @@ Xt4    in4 detector ileak=0
 Xh4    in4 hits
 Cl4    out4 0 20f
 
+* The step cap leaves the averaging windows empty, so a dummy source
+* places breakpoints at their edges.
+Vmark  marks 0 pwl(0 0 64.9u 0 64.99u 0 94.7u 0 94.99u 0)
+
 .control
 save v(out3) v(out4)
-tran 5n 100u
+* The step cap of 100 ns lifts the default of one print step and cuts the run
+* time. The enable edges and hits set their own breakpoints.
+tran 5n 100u 0 100n
 * A measure that fails keeps these values, which give errors far off limit.
 foreach k 3 4
   let early = -10

@@ -23,9 +23,15 @@ Xt9    in9 detector ileak=10n
 Xh9    in9 hits
 Cl9    out9 0 20f
 
+* The step cap leaves the averaging windows empty, so a dummy source
+* places breakpoints at their edges.
+Vmark  marks 0 pwl(0 0 64.9u 0 64.99u 0 94.7u 0 94.99u 0)
+
 .control
 save v(out7) v(out8) v(out9)
-tran 5n 100u
+* The step cap of 100 ns lifts the default of one print step and cuts the run
+* time. The enable edges and hits set their own breakpoints.
+tran 5n 100u 0 100n
 * A measure that fails keeps these values, which give errors far off limit.
 foreach k 7 8 9
   let early = -10

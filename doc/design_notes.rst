@@ -399,106 +399,54 @@ Cause: the timer node's slow ramp meets the pull-down that snaps it low.
 Fix: not taken in; a Schmitt stage or a stepped timer is the next step. The
 hit rows stay open.
 
-36. Floating tails of the off low-gain units (DR-20, DR-24), not taken in
-=========================================================================
+36. Floating tails of the off low-gain units (DR-20, DR-24)
+==========================================================
 
 Failure: with krum_fb extracted, warm wakes of 5.53, 5.52 and 2.69 mV at 0, 1
 and 10 nA at tt (signoff sim), and at fast_hot a return 8 ns shorter and a
 baseline 4 mV lower than with the off units' tail sources turned off.
-Cause: in high gain the tails t2 and t3 of the off low-gain units float, and
-hold_n ran 0.58 and 0.53 fF beside them. Its 1.2 V step at each wake turns
-those pairs on for a moment, and they draw charge from hs, the hold node. At
-fast_hot the 1 x 0.5 um tail switches pass 1.6 nA at zero VGS (ngspice
-operating point, ff, 40 C, 0.6 V across), so the off pairs carry current.
-Tried (signoff sim, krum_fb extracted, other blocks schematic unless said):
+Cause: in high gain the tails t2 and t3 of the two off low-gain pairs float,
+and hold_n ran 0.58 and 0.53 fF beside them. Its 1.2 V step at each wake
+turns those pairs on for a moment, and they draw charge from hs, the hold
+node. At fast_hot the 1 x 0.5 um tail switches pass 1.6 nA at zero VGS
+(ff, 40 C, 0.6 V across), so the off pairs carry current.
+Tried (signoff sim, both cells extracted unless said), each missed:
 
-- NMOS followers (gates hold_n and lg_n) holding each off tail near
-  vdd - VT: at the first enable out rails high, turns Mb2 on, and the
-  follower feeds hs; the warm 10 nA wake was 26.4 mV at tt.
-- The followers with the out-side gates of units 2 and 3 on a net sx, joined
-  to sense in low gain and tied to vss in high gain (5152 um2): warm wakes
-  3.54, 3.66 and 0.04 mV and 22.85 mV/ke at tt; at fast_hot the noise
-  testbench gave a baseline of 278.0 mV and tau_f 185.4 ns against 257.9 mV
-  and 151.9 ns. The whole sign-off of that circuit with the 6 x 0.25 um input
-  device of note 37 missed high-gain linearity (111.6 % at slow_cold),
-  wake_baseline (5.74 mV at fast_hot) and startup (51.9 us at slow_cold), and
-  the Krummenacher stability testbench failed as in note 39.
-- The off tails tied to t1 by lg_n switches (three pairs on one tail in high
-  gain): the tail node carries about 10 fF more wiring, and the acquisition
-  case at 10 nA fell to 42.0, 38.3 and 48.9 deg at tt, slow_cold and
-  fast_hot (krum_fb testbench). With every wiring capacitor of t2 and t3
-  deleted from the extracted netlist it read 46.0 deg at slow_cold.
-- The off tails tied to hs by lg_n switches: margins 46.3, 46.3 and 53.5 deg,
-  but while gated in rests at 0 V and vref is held, so the vref-side devices
-  pass current from the sense-node keeper into the input: gated supply
-  current 319 nA at fast_hot (limit 50), and warm wakes of 11.3 and 12.9 mV
-  at 0 and 1 nA at slow_cold.
-- Putting the tail switches and ties at the start of the boost row, under
-  the pairs, made the tail tracks no shorter (the pairs of units 2 and 3 lie
-  13 and 21 um along the pair row) and added 3 fF from hs to lg_n.
-- The tie to hs through two minimum devices in series, gated by lg_n and
-  hold_n (closed in high gain on an enabled pixel only), with minimum-size
-  tail switches: the krum_fb configuration passes (49.5, 49.1 and 56.2 deg),
-  gated current 40.0 nA at fast_hot, and hold_n runs 0.04, 0.30 and 0.23 fF
-  from t1, t2 and t3 and 0.43 fF from hs (extracted). The whole sign-off with
-  both cells extracted missed three locked rows: high-gain linearity 19.5 %
-  at slow_cold, wake_baseline 7.67 mV at fast_hot and startup 56.7 us at
-  slow_cold, with the first enable at slow_cold 1072 mV (636 mV before) and
-  warm wakes of 13.7 mV (0 nA) and 8.5 mV (10 nA) at fast_hot. With the
-  krum_fb schematic of this circuit in the whole circuit, the warm wake at
-  0 nA at fast_hot was 203 mV. Cause as far as found: with its tail on hs,
-  the vref-side device of an off unit passes current into the input when
-  vref is not below the input (0.8 nA for a 0.3 x 1 um device at zero VGS at
-  ff, 40 C), and at 0 nA no leakage takes that current away.
+- NMOS followers holding each off tail near vdd - VT: the warm 10 nA wake
+  read 26.4 mV at tt; with the off pairs' out-side gates moved to a net
+  tied to vss in high gain, high-gain linearity read 111.6 % at slow_cold.
+- Off tails tied to t1 in high gain: the acquisition case of the
+  Krummenacher stability testbench fell to 38.3 deg at slow_cold.
+- Off tails tied to hs: 319 nA gated at fast_hot, because the vref-side
+  devices pass the keeper current into the input.
+- Off tails tied to hs through two minimum devices in series, on an
+  enabled pixel only: linearity_high_gain 19.5 % at slow_cold,
+  wake_baseline 7.67 mV at fast_hot, startup 56.7 us at slow_cold.
 
-DR-24, noise testbench at fast_hot, both cells extracted (signoff sim): with
-the series tie and minimum tail switches tau_f was 232.8 ns and the baseline
-247.9 mV, against 151.9 ns and 257.9 mV with the drawn cell of note 34. The
-off pairs then carry no current, so the return runs on unit 1's tail alone.
-
-- One pair for both ranges (both cells extracted, with the 6 x 0.25 um
-  input device of note 37): the pairs of units 2 and 3 removed,
-  their tail switches joining t1 in low gain, so unit 1's pair carries 3 IK
-  there and no pair is ever off with a floating tail. The krum_fb
-  configuration passed (45.7, 48.0 and 60.8 deg at slow_cold, tt and
-  fast_hot) and at tt the warm wakes were 0.58, 0.04 and 2.27 mV (10 x 0.2
-  um device) with 23.25 mV/ke of high-gain charge gain. The whole sign-off
-  met 35 of 70 rows: at slow_cold the first enable left out at vdd in high
-  gain (charge gain 0.09 mV/ke, linearity not measured), and at fast_hot
-  wake_baseline read 7.11 mV and the warm wakes 13.3, 10.3 and 6.6 mV. With
-  the same circuit as a schematic the slow_cold function testbench met
-  (22.42 mV/ke) and wake_baseline at fast_hot read 4.69 mV, but the warm
-  wake at 0 nA at fast_hot read 126.8 mV. Minimum switches in the off M6
-  legs (M62, M63) left fast_hot at 8.08 mV (wake) and 13.9, 11.0 and 7.5 mV
-  (warm). The drawn cell of note 34 extracted with the 10 x 0.2 um device
-  also misses wake_baseline at fast_hot (6.43 mV), with its first enable at
-  slow_cold met (21.46 mV/ke).
-  Cause as far as found: at fast_hot, out 5 us after a wake (where the
-  acquisition boost has left it) sits 6 to 8 mV below its settled level,
-  where the unit pair alone holds it; the leakage of the off units' pairs
-  and tail switches had been part of the unit's balance there (DR-24), and
-  without it the boost's null and the unit's part. At slow_cold the
-  first enable depends on how far the hold node falls during acquisition.
-
-Left open: this revision keeps the krum_fb circuit of note 34, with the
-acquisition clamp on a pin of its own (note 39), and the whole circuit its
-schematic. A tie or a single pair needs the boost's null brought onto the
-unit's at fast_hot first, which is the same work as the acquisition freeze
-of note 35.
+Fix: one pair for both ranges. Units 2 and 3 keep only their tail sources
+and M6 legs; in low gain their tail switches join t1 and their M6 legs hs,
+so the single pair carries 3 IK there and no pair is ever off with a
+floating tail; the low-gain rows of the baseline and linearity testbenches
+hold the pair at 3 IK (DR-6). The first whole sign-off of this cell missed
+the first enable at slow_cold (note 40) and wake_baseline at fast_hot (note
+41). DR-24, noise testbench at fast_hot, both cells extracted (signoff sim
+noise): tau_f 183.7 ns and baseline 276.1 mV, against 151.9 ns and 257.9 mV
+for the three-pair cell of note 34 extracted, whose off pairs conducted, and
+232.8 ns and 247.9 mV for the series tie above. The return now runs on the
+pair's own tail only.
 
 37. Charge-gain margin
 ======================
 
-Failure: 22.76 mV/ke in high gain at tt with both cells extracted (function
-bench, krum_fb with the series tie of note 36), 22.66 mV/ke with the drawn
-cell of note 34, against at least 22.7 mV/ke and an aim of 23.2.
-Cause: runs of one knob at a time showed that the deficit follows the input
-node's capacitance more than the load on out: +5 fF on the input cost
-0.57 %, +5 fF on out 0.26 %, and the 2.3 fF of csa_core's input wiring
-0.74 %. The NMOS side sets the core's output resistance (open-loop gain 308
-with the PMOS cascode and 320 with an ideal load, ngspice AC of the
-schematic core), so a cascoded PMOS load would not help; a 32 x 4 um NMOS
-cascode gave 22.74 mV/ke and 20 % more core current 22.81 mV/ke.
+Failure: 22.66 mV/ke in high gain at tt with both cells extracted (function
+testbench, drawn cell of note 34), against at least 22.7 mV/ke and an aim of
+23.2.
+Cause: the deficit follows the input node's capacitance more than the load
+on out: +5 fF on the input cost 0.57 %, +5 fF on out 0.26 %, and the 2.3 fF
+of csa_core's input wiring 0.74 %. The NMOS side sets the core's output
+resistance (open-loop gain 308 with the PMOS cascode and 320 with an ideal
+load, ngspice AC of the schematic core), so a cascoded PMOS load would not
+help; a 32 x 4 um NMOS cascode gave 22.74 mV/ke.
 Attempts on the input device (W x L, signoff sim, tt, both cells extracted,
 krum_fb with the followers of note 36):
 
@@ -517,33 +465,14 @@ device      mV/ke, tt   outcome
 8 x 0.2     23.06       not run further
 ==========  ==========  ==========================================
 
-Tried: the 6 x 0.25 um input device (both halves redrawn, DRC and LVS clean)
-with the series-tie cell of note 36 gave 23.31 mV/ke at tt, but the
-Krummenacher stability testbench then gives no margin with either krum_fb:
-with the series-tie cell the low-gain acquisition case at fast_hot reads
--153.7 deg at 100 Hz, with (Tv + 1)/(Ti + 1) at -1.02, so the break at sense
-is not one-way (note 39); with the drawn cell of note 34 the operating point
-at slow_cold put out at 1.08 V against 0.42 V in its settling transient. As
-far as found, the input then sits further above out, and the acquisition
-clamp between them conducts.
-Tried again with the clamp on its own pin (note 39): with the drawn cell of
-note 34 extracted and the 6 x 0.25 um device, the Krummenacher stability
-testbench met at tt and fast_hot (49.5 and 58.4 deg), but at slow_cold the
-operating point of the high-gain active case at 0 nA put out at 1.0799 V
-against 0.4225 V in its settling transient; a transient operating point in
-its place (optran, 50 ns step) stopped with a time step too small, and a
-200 us settling transient, which cured the same case with the 10 x 0.2 um
-device, left it at 1.0799 V against 0.4227 V. The whole
-circuit with krum_fb as its schematic met every row it ran before the run
-was stopped (function, wake, linearity, stability): 23.73, 22.34 and
-24.59 mV/ke at tt, slow_cold and fast_hot, wake_baseline 0.76, 0.14 and
-2.45 mV. With the single-pair cell of note 36 the device gave 23.25 mV/ke
-at tt with both cells extracted. The core stability testbench with this
-device needs a 20 ns step in its transient operating point at slow_cold
-(10 ns stopped at 0 nA in high gain; 89.1 deg with 20 ns).
-Left open: the input device stays 10 x 0.2 um; the 6 x 0.25 um device waits
-for an operating point of the Krummenacher stability testbench that holds
-at slow_cold.
+With the clamp on out's own pin and the three-pair cell, the 6 x 0.25 um
+device left the operating point of the Krummenacher stability testbench at
+slow_cold with out at vdd (note 39).
+Fix: the 6 x 0.25 um device (both halves redrawn) with the single-pair cell
+of note 36: 23.22 mV/ke at tt with both cells extracted (signoff sim
+function, tt). The core stability testbench with this device needs a
+20 ns step in its transient operating point at slow_cold (10 ns stopped at
+0 nA in high gain).
 
 38. Testbench run time
 ======================
@@ -565,13 +494,23 @@ a corner, and its rows moved by at most 0.36 mV against the figures recorded
 for the run without the cap (acq_end_hit_4 35.1 to 35.5 mV at tt, every other
 acq_edge figure within about 0.15 mV). The other testbenches keep the default
 cap.
-The clean-clone CI run of this revision's circuit with the cap and wake_leak
-(commit ee9d7fa, empty HOME, 8 cores) took 27 min 19 s, against 21 min 50 s
-for the run before the change (no cap, no wake_leak). With both cells
-extracted (the series-tie cell of note 36) make signoff alone took 35 min
-10 s, so that circuit would need more cuts. This revision's make signoff
-(krum_fb schematic in the whole circuit, the Krummenacher testbench settling
-200 us a case) took 26 min 56 s on 8 cores with nothing beside it.
+With both cells extracted (the single-pair cell of note 36), make signoff
+took 37 min 41 s on 8 cores, 270 min of processor time, of which linearity
+took about 3590 s over its 13 runs, baseline 3320 s over its 33 runs and
+mismatch_wake 1660 s.
+Fix: the cap and the breakpoint source also on wake, wake_first, wake_hold,
+wake_range, wake_warm, mismatch_wake, full_scale and bias_start, and the
+baseline testbench read at 56 to 60 us in place of 76 to 80 us. Checks
+against runs without the change: wake_baseline 0.371, 0.266 and 0.707 mV at
+fast_hot, tt and slow_cold before (signoff sim), 0.707 mV at worst after
+(make signoff); full_scale_low_gain at slow_cold 5.169 mV before and
+5.171 mV after; baseline at slow_cold 1.809 and 1.144 mV of shift and
+422.205 mV of level read at 76 to 80 us, 1.826, 1.147 and 422.204 mV read
+at 56 to 60 us (circuits that differ only in the pre-charge and
+acquisition timers, which a settled baseline does not see).
+make signoff then took 27 min 13 s (190 min of processor time). A 10 ns cap
+on the linearity testbench moved the high-gain error at tt from 0.88 to
+0.58 % and was not taken.
 
 39. Break of the Krummenacher stability testbench in acquisition
 ================================================================
@@ -612,3 +551,87 @@ out at the end of its 100 us settling transient; a 200 us transient cured
 it. The whole-circuit stability testbench, whose cases are all in the
 active state, gave the same margins as before (71.8 and 67.9 deg at
 fast_hot, signoff sim).
+
+40. First enable at slow_cold with the single-pair cell
+=======================================================
+
+Failure: with the single-pair cell of note 36 and both cells extracted, the
+first enable at slow_cold left out at vdd in high gain (function testbench,
+0.09 mV/ke).
+Cause: the pre-charge timer ran on the reference mirror, so pre-charge
+ended at 5.9 us while vbk was still 0.01 V (it comes up at 6.5 us) and the
+clamp had done nothing. In the window the boost lowered the hold node only
+from 0.86 to 0.75 V; out at vdd pulls t1 up behind sense to 0.69 V, hs
+cannot fall below t1, and the hold node stayed at 0.66 V with M4 off.
+Tried (signoff sim): a timer current from ten tail units on vbk dipped the
+held vbk line at each wake (wake_baseline 9.09 mV at fast_hot); a falling
+ramp on a capacitor to vss gave no pre-charge when en is high at power-up
+(startup 55 to 58 us at slow_cold); a falling ramp on a capacitor to vdd
+stopped both stability testbenches at slow_cold with a time step too small.
+Fix: one tail unit on vbk, mirrored 1:1 by two short PMOS devices onto a
+1.5 x 1.5 um capacitor, so pre-charge lasts until vbk is up. With a
+1.8 x 1.8 um capacitor the Krummenacher stability testbench stopped at
+slow_cold (time step too small at the end of pre-charge in its settling
+transient). Pre-charge lasts 0.56, 0.83 and 0.96 us at fast_hot, tt and
+slow_cold after a warm wake (ngspice runs of the wake deck at fast_hot and tt,
+bias_start testbench at slow_cold).
+
+41. Wake baseline at fast_hot with both cells extracted
+=======================================================
+
+Failure: with the single-pair cell and the timer of note 40, wake_baseline
+read 5.11 mV at fast_hot (limit 5; 2.24 mV at tt), both cells extracted.
+Cause (ngspice runs of the wake deck with the hold node saved): at the end
+of acquisition the hold node sat 1.0 mV below its settled level, and the
+release pulled it down 0.63 mV more; the unit pair alone brings it back
+with a time constant near 4 us, and 1 mV on the hold node is about 5 mV on
+out. Two sources: the 0.3 x 0.5 um clamp diodes between in and out pass
+current at the 20 to 25 mV that separate them in the window at fast_hot,
+and the boost learns that current into M4 (with the clamp switches held
+off the hold node ended 0.04 mV low); and the drawn acq line couples
+1.36 fF to the hold node against 0.87 fF for acq_n, so the release leaves
+the node 0.48 mV low at tt.
+Fix: clamp diodes of 0.3 x 0.13 um, whose higher threshold keeps them off
+at those 20 to 25 mV while they still conduct at large differences; an NMOS
+dummy of 0.6 um on the hold node (release step -0.11 mV at tt against
+-0.48 mV); the acquisition timer held reset through pre-charge, so that a
+longer pre-charge no longer shortens the window. wake_baseline 0.49, 0.20
+and 0.67 mV at fast_hot, tt and slow_cold (signoff sim wake, both cells
+extracted). Earlier on the way: the PMOS switches beside hs of 0.15 x 1 um
+(8.4 pA off at ff, 40 C, against 53 pA at 0.15 x 0.13 um).
+Tried: a six-finger boost pair, whose higher VGS gives its vref-side
+device more drain margin (4.45, 5.97 and 5.69 mV at fast_hot, tt and
+slow_cold), was not taken.
+
+42. Acquisition window after the longer pre-charge
+==================================================
+
+Failure: with the pre-charge of note 40 (0.56 to 0.96 us after a warm wake)
+the window, which ends at a fixed time after enable (2.27, 2.50 and 2.71 us
+at fast_hot, tt and slow_cold), is shorter, and own rows met with the
+three-pair cell as its schematic were missed with both cells extracted:
+range_to_high_gain_baseline 7.06 mV at tt, lifted_hold_amplitude 14.6 % at
+slow_cold, gate_off_2ms_10na_baseline 7.44 mV at fast_hot, warm_vbk_error
+0.609 mV at tt, read 2.5 us after the wake where the window ends at tt, and
+full_scale_low_gain 5.17 mV at slow_cold (make signoff).
+Tried, both cells extracted:
+
+- the acquisition timer held reset through pre-charge, so that the window
+  runs its full length after it (make signoff): lifted hold 3.14 %, gate-off
+  10 nA 1.90 mV and warm vbk 0.04 mV met, but range_to_high_gain read
+  7.42 mV at slow_cold, the window ended 4.72 us after the first enable at
+  slow_cold (3.8 at most), and the 4000 e hit 2.7 us after the wake fell
+  inside the window at fast_hot (21.3 mV);
+- a 2.2 fF timer capacitor, for a shorter pre-charge (signoff sim):
+  range_to_high_gain 0.64 mV at slow_cold, but wake_baseline 11.2 mV at
+  fast_hot and first_vbk_error 0.634 mV at slow_cold;
+- a 20 % larger acquisition capacitor, the window ending 2.73, 2.98 and
+  3.22 us after a wake, with the acq_edge hits moved with it (make
+  signoff): lifted hold 2.57 %, range_to_high_gain 4.04, 0.77 and 6.01 mV
+  at fast_hot, tt and slow_cold, gate-off 10 nA 6.90 mV at tt, and the core
+  stability testbench stopped at slow_cold (transient operating point, time
+  step too small).
+
+full_scale_low_gain read 5.17 mV at slow_cold in each of them.
+Left open: the 110 fF acquisition timer stays, and the rows stand in
+signoff/pending with their figures.

@@ -70,8 +70,10 @@ The following table lists every finding.
      - Low gain. Tripling IK in one pair pushes its tail into triode.
      - moderate
      - Three unit pairs, each with its own tail and M6, two enabled in low
-       gain.
-     - baseline bench in both ranges at every corner
+       gain, as planned. Reopened by DR-20: one pair for both ranges, whose
+       tail takes the tail sources of units 2 and 3 in low gain, so it
+       carries 3 IK there.
+     - baseline and linearity testbenches in both ranges at every corner
    * - DR-7
      - Both range pins high ground the input through the T-switch.
      - moderate
@@ -196,20 +198,17 @@ The following table lists every finding.
        couples onto them, so their pairs draw charge from hs, the hold
        node. Warm wakes 5.53 / 5.52 / 2.69 mV at 0 / 1 / 10 nA at tt.
      - serious
-     - Not fixed in this revision. Five fixes were drawn and run with the
-       cell extracted (design notes, section 36): followers on the off
-       tails; tails tied to t1, which cost the Krummenacher margin (38.3 deg
-       at slow_cold); tails tied to hs, which drew 319 nA gated at fast_hot;
-       tails tied to hs only on an enabled pixel, which missed three locked
-       rows (linearity_high_gain, wake_baseline, startup); and one pair for
-       both ranges, with no off pair at all, which passed the krum_fb
-       configuration and gave warm wakes of 0.58 / 0.04 / 2.27 mV at tt, but
-       missed the first enable at slow_cold and the wakes at fast_hot
-       (wake_baseline 7.11 mV). The drawn cell of note 34 extracted misses
-       wake_baseline at fast_hot too (6.43 mV). The whole circuit keeps the
-       krum_fb schematic.
-     - wake_warm and wake testbenches (krum_fb schematic); the runs of the
-       design notes, section 36
+     - Fixed by one pair for both ranges: units 2 and 3 keep only their
+       tail sources and M6 legs, switched onto the single pair in low
+       gain, so no pair is ever off (design notes, section 36). Four ties
+       and followers on the off tails were drawn and run first and missed
+       locked rows, the Krummenacher margin or the gated current. The
+       single pair needed a pre-charge timer on vbk (section 40) and
+       shorter clamp diodes and a wider dummy on the hold node (section 41).
+       Warm wakes at most 4.01, 2.83 and 0.67 mV at 0, 1 and 10 nA over
+       the three corners, both cells extracted (make signoff).
+     - wake_warm testbench and every other whole-circuit testbench, both
+       cells extracted
    * - DR-21
      - Time over threshold moves with leakage (10 ke high gain: 692 / 679 /
        615 ns at 0 / 1 / 10 nA), because M4 follows the hold node's share
@@ -239,9 +238,8 @@ The following table lists every finding.
        in high gain: with their tail sources off, tau_f went from 134 to
        142 ns and the baseline rose 4 mV (noise testbench).
      - moderate
-     - Same root as DR-20, not fixed. Minimum-size tail switches pass 55 pA
-       at zero VGS at ff, 40 C, against 1.6 nA. With them and the last tie
-       of DR-20 the noise testbench at fast_hot gave tau_f 232.8 ns and a
-       baseline of 247.9 mV, against 151.9 ns and 257.9 mV (both cells
-       extracted, design notes, section 36).
+     - Fixed with DR-20: no pair is off in either range. Noise testbench
+       at fast_hot, both cells extracted: tau_f 183.7 ns and baseline
+       276.1 mV, against 151.9 ns and 257.9 mV for the three-pair cell
+       extracted (design notes, section 36).
      - noise testbench at fast_hot (tau_f, baseline)

@@ -5,8 +5,8 @@ Time over threshold and overload records
 These records are too long for CI. ``make records`` runs the tot and overload
 testbenches (configuration ``tools/records.toml``, which takes every block,
 corner and option of the whole-circuit sign-off) at tt and fast_hot. Each
-figure below comes from that run on 24 December 2026, on the schematic of
-bias_gate, range_sw and krum_fb with the extracted csa_core. Nothing here is
+figure below comes from that run on 25 December 2026, on the extracted
+csa_core and krum_fb with the schematics of bias_gate and range_sw. Nothing here is
 held to a limit; the findings are DR-21 and DR-23 of the design review, and
 neither is fixed in this revision.
 
@@ -22,19 +22,18 @@ full-scale hit (tot testbench, detector 50 fF).
 =================  ===========  =========  =========  =========
 range, charge      corner       0 nA       1 nA       10 nA
 =================  ===========  =========  =========  =========
-high gain, 10 ke   tt           698.0 ns   687.0 ns   626.7 ns
-high gain, 10 ke   fast_hot     353.7 ns   351.2 ns   334.8 ns
-low gain, 30 ke    tt           752.5 ns   741.5 ns   665.6 ns
-low gain, 30 ke    fast_hot     689.3 ns   677.3 ns   605.1 ns
+high gain, 10 ke   tt           716.9 ns   707.6 ns   629.5 ns
+high gain, 10 ke   fast_hot     573.1 ns   565.1 ns   513.7 ns
+low gain, 30 ke    tt           813.7 ns   802.6 ns   727.1 ns
+low gain, 30 ke    fast_hot     692.0 ns   680.7 ns   628.7 ns
 =================  ===========  =========  =========  =========
 
-The threshold was 23.2 mV in high gain and 8.43 mV in low gain at tt (23.4 to
-23.5 mV and 9.07 mV at fast_hot). At tt the time over threshold falls by 10 %
-in high gain and 12 % in low gain from 0 to 10 nA (DR-21, which traces it to
-the hold node's share of each return, followed by M4 with a gm that grows
-with the leakage). At fast_hot in high gain it is about half its tt value;
-this run does not separate the causes (the tail current, and the off
-low-gain units' tail switches, which pass current at that corner, DR-24).
+The threshold was 23.2 mV in high gain and 8.39 mV in low gain at tt (24.3 mV
+and 9.01 mV at fast_hot). At tt the time over threshold falls by 12 % in high
+gain and 11 % in low gain from 0 to 10 nA (DR-21, which traces it to the hold
+node's share of each return, followed by M4 with a gm that grows with the
+leakage). At fast_hot in high gain it is 80 % of its tt value; with one pair
+for both ranges no off pair carries current there (DR-24).
 
 2. Overload and leakage step
 ============================
@@ -47,14 +46,14 @@ hit; the settling time counts from 40 us to the last crossing of a band edge.
 ==============================================  =========  =========
 figure (overload testbench)                     tt         fast_hot
 ==============================================  =========  =========
-undershoot below the baseline after 300 ke      326.3 mV   244.9 mV
-out against its baseline 20 us after the hit    -326.2 mV  -244.7 mV
-300 ke hit back within 5 mV                     42.4 us    39.5 us
-time with out within 0.1 V of vdd, 10 nA step   9.3 us     0 us
-10 nA step back within 5 mV                     19.7 us    10.1 us
+undershoot below the baseline after 300 ke      329.1 mV   262.2 mV
+out against its baseline 20 us after the hit    -329.0 mV  -261.9 mV
+300 ke hit back within 5 mV                     44.2 us    42.2 us
+time with out within 0.1 V of vdd, 10 nA step   11.9 us    6.2 us
+10 nA step back within 5 mV                     24.5 us    11.8 us
 ==============================================  =========  =========
 
-After 300 ke, out still sits 11 mV (tt) and 14 mV (fast_hot) above vss 20 us
+After 300 ke, out still sits 12 mV (tt) and 15 mV (fast_hot) above vss 20 us
 after the hit; DR-23 traces this to the hold node's share of the hit, which
 is restored at IK/2 over C_hold. The leakage step holds out within 0.1 V of
-vdd for 9.3 us at tt, and at fast_hot out does not reach that band.
+vdd for 11.9 us at tt and 6.2 us at fast_hot.

@@ -62,7 +62,7 @@ proc port_label {name layer x0 y0 x1 y1 index} {
 # Outline and row centres (um)
 set left   -6.2
 set right   6.2
-set y_m1    2.4
+set y_m1    2.9
 set y_m2    7.0
 set y_m3   11.4
 set y_m5   14.8
@@ -71,7 +71,7 @@ set half    1.5
 # The input device M1 is split into two halves of two fingers, placed
 # mirrored about the axis of the cascode M2 above them, so that M1 and M2
 # share one centroid and a gradient across the row moves both alike.
-device csa_core_input    sg13_lv_nmos {w 2.5 l 0.2 nf 2}
+device csa_core_input    sg13_lv_nmos {w 1.5 l 0.25 nf 2}
 device csa_core_ncascode sg13_lv_nmos {w 4.0 l 2.0 nf 4}
 device csa_core_pcascode sg13_lv_pmos {w 2.0 l 0.3 nf 4}
 device csa_core_load     sg13_lv_pmos {w 2.0 l 1.0 nf 7}
@@ -100,11 +100,11 @@ rect metal1 -5.65 16.65 5.65 17.15
 # The x node takes the inner strips of M1 and the out node the inner strips
 # of M2 and M3, which keeps their junction capacitance low.
 foreach x [list -$half $half] {
-    bus $x [expr {$y_m1 - 0.8}] 2 0.2 {0 2}
-    bus $x [expr {$y_m1 + 0.8}] 2 0.2 {1}
+    bus $x [expr {$y_m1 - 0.35}] 2 0.25 {0 2}
+    bus $x [expr {$y_m1 + 0.35}] 2 0.25 {1}
 }
-rect metal2 -$half [expr {$y_m1 + 0.65}] $half [expr {$y_m1 + 0.95}]
-rect metal2 -$half [expr {$y_m1 - 0.95}] $half [expr {$y_m1 - 0.65}]
+rect metal2 -$half [expr {$y_m1 + 0.2}] $half [expr {$y_m1 + 0.5}]
+rect metal2 -$half [expr {$y_m1 - 0.5}] $half [expr {$y_m1 - 0.2}]
 
 bus 0 [expr {$y_m2 - 1.55}] 4 2.0 {0 2 4}
 bus 0 [expr {$y_m2 + 1.55}] 4 2.0 {1 3}
@@ -119,7 +119,7 @@ bus 0 [expr {$y_m5 + 0.55}] 7 1.0 {0 2 4 6}
 # Links between rows
 # ------------------------------------------------------------------------------
 # x
-rect metal2 -0.3 [expr {$y_m1 + 0.65}] 0.3 [expr {$y_m2 - 1.4}]
+rect metal2 -0.3 [expr {$y_m1 + 0.2}] 0.3 [expr {$y_m2 - 1.4}]
 
 # out
 rect metal2 -0.3 [expr {$y_m2 + 1.4}] 0.3 [expr {$y_m3 - 0.4}]
@@ -129,7 +129,7 @@ rect metal2 -0.3 [expr {$y_m3 + 0.4}] 0.3 [expr {$y_m5 - 0.4}]
 
 # vss
 foreach x [list -$half $half] {
-    rect metal2 [expr {$x - 0.3}] -0.15 [expr {$x + 0.3}] [expr {$y_m1 - 0.65}]
+    rect metal2 [expr {$x - 0.3}] -0.15 [expr {$x + 0.3}] [expr {$y_m1 - 0.2}]
     via1 $x 0
 }
 
@@ -151,7 +151,7 @@ proc gate {name x1 y index} {
     port_label $name metal1 $left [expr {$y - 0.2}] [expr {$left + 0.4}] [expr {$y + 0.2}] $index
 }
 
-gate in  $half [expr {$y_m1 + 1.47}] 3
+gate in  $half [expr {$y_m1 + 0.97}] 3
 gate vcn 0    [expr {$y_m2 + 2.22}] 7
 gate vcp 0    [expr {$y_m3 + 1.22}] 6
 gate vbp 0    [expr {$y_m5 + 1.22}] 5

@@ -94,9 +94,9 @@ set row_tail [list \
 
 set row_switch [list \
     {nmos 0.15 0.13 1 {t1 k1} hold_n} \
-    {nmos 1    0.5  1 {t2 j2} lg} \
+    {nmos 0.15 0.13 1 {t1 j2} lg} \
     {nmos 0.15 0.13 1 {j2 k2} hold_n} \
-    {nmos 1    0.5  1 {t3 j3} lg} \
+    {nmos 0.15 0.13 1 {t1 j3} lg} \
     {nmos 0.15 0.13 1 {j3 k3} hold_n} \
     {nmos 0.15 0.13 1 {kq vss} prech} \
     {nmos 0.5  0.5  1 {c2 c3} lg} \
@@ -109,21 +109,21 @@ set row_switch [list \
 # their devices, so that the input track above the row is crossed by quiet
 # nets only. Any fF from the input to those nets adds to the 6 fF feedback
 # capacitor.
-set pair_a  {{t1 in} {t2 in} {t3 in}}
-set pair_b  {{hs t1} {hs t2} {hs t3}}
+set pair_a  {{t1 in}}
+set pair_b  {{hs t1}}
 set row_pair [list $dummy]
 foreach a $pair_a b $pair_b {
     lappend row_pair [list nmos 0.3 1 1 $b sense down] [list nmos 0.3 1 1 $a vref] $dummy
 }
 lappend row_pair \
     {nmos 0.3  0.13 1 {in cu} acq} \
-    {nmos 0.3  0.5  1 {cu out} out down} \
+    {nmos 0.3  0.13 1 {cu out} out down} \
     {nmos 0.3  0.13 1 {out cd} acq} \
-    {nmos 0.3  0.5  1 {cd in} in} \
+    {nmos 0.3  0.13 1 {cd in} in} \
     {nmos 0.15 0.13 1 {in in} acq_n} \
     {nmos 0.15 0.13 1 {nc c1} prech} \
     {nmos 0.15 0.13 1 {c2 nc} prech}
-set links_pair {cu local cd local t1 down t2 down t3 down sense down out down hs drop}
+set links_pair {cu local cd local t1 down sense down out down hs drop}
 
 # Boost pair as two halves of five fingers each, ABBA between dummies, with
 # the outer halves mirrored so that both devices share one centroid. The bus
@@ -137,7 +137,7 @@ set row_boost [list $dummy \
     $dummy \
     {nmos 0.3  0.13 1 {tb kb} on} \
     {nmos 0.3  0.13 1 {hnode hb} acq} \
-    {nmos 0.15 0.13 1 {hnode hnode} acq_n} \
+    {nmos 0.6  0.13 1 {hnode hnode} acq_n} \
     {nmos 0.15 0.13 1 {ks vss} on}]
 
 # M6 units side by side, with their switches and the hold switch
@@ -146,12 +146,12 @@ set row_unit_load [list \
     {pmos 2    5    1 {hs s62} vbk6} \
     {pmos 2    5    1 {hs s63} vbk6} \
     {pmos 0.15 0.13 1 {s61 vdd} hold} \
-    {pmos 1    0.5  1 {s62 r62} lg_n} \
+    {pmos 0.15 1    1 {s62 r62} lg_n} \
     {pmos 0.15 0.13 1 {r62 vdd} hold} \
-    {pmos 1    0.5  1 {s63 r63} lg_n} \
+    {pmos 0.15 1    1 {s63 r63} lg_n} \
     {pmos 0.15 0.13 1 {r63 vdd} hold} \
     {pmos 0.15 0.13 1 {hs hnode} hold} \
-    {pmos 0.15 0.13 1 {kr hs} hold_n} \
+    {pmos 0.15 1    1 {kr hs} hold_n} \
     {pmos 0.15 10   1 {kr vdd} kr}]
 
 set row_boost_load_a [list \

@@ -7,7 +7,9 @@ F {}
 E {}
 T {csa_core.sch    Telescopic-cascode CSA core} 0 -80 0 0 0.6 0.6 {}
 T {input, 6 uA in weak inversion for gm
-near 140 uS, short channel keeps VGS
+near 140 uS; 6 x 0.25 um, so less gate
+on the input node than 10 x 0.2 um
+for the charge gain, with VGS still
 above the Krummenacher tail} 480 40 0 0 0.25 0.25 {}
 T {NMOS cascode, long for gm ro near 20,
 wide for a low saturation voltage under
@@ -22,7 +24,7 @@ C {devices/opin.sym} 0 120 0 0 {name=p4 lab=out}
 C {devices/ipin.sym} 0 160 0 0 {name=p5 lab=vbp}
 C {devices/ipin.sym} 0 200 0 0 {name=p6 lab=vcp}
 C {devices/ipin.sym} 0 240 0 0 {name=p7 lab=vcn}
-C {sg13g2_pr/sg13_lv_nmos.sym} 360 70 0 0 {name=M1 w=10u l=0.2u ng=4 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 70 0 0 {name=M1 w=6u l=0.25u ng=4 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 380 40 1 0 {name=l1 lab=x}
 C {devices/lab_pin.sym} 340 70 0 0 {name=l2 lab=in}
 C {devices/lab_pin.sym} 380 100 3 0 {name=l3 lab=vss}

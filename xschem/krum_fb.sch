@@ -6,14 +6,14 @@ S {}
 F {}
 E {}
 T {krum_fb.sch    Krummenacher feedback with held leakage compensation} 0 -80 0 0 0.6 0.6 {}
-T {Unit 1, always on} 300 0 0 0 0.35 0.35 {}
+T {One pair for both ranges: its tail and its M6 take units 2 and 3 in low gain, so no pair is ever off with a floating tail} 300 0 0 0 0.35 0.35 {}
 T {pair, 1 um long for matching, with the VGS of any length from 1 to 3 um, and free of the DIBL offset of short devices} 300 20 0 0 0.35 0.35 {}
 T {series switches keep the pair off while held, minimum size so their gate} 300 220 0 0 0.35 0.35 {}
 T {charge does not lift the tail node at
 release} 520 270 0 0 0.25 0.25 {}
 T {5 nA tail, 10 um2 for matching} 490 450 0 0 0.25 0.25 {}
 T {M6, IK/2 into the hold node} 300 610 0 0 0.35 0.35 {}
-T {Units 2 and 3, low gain only} 300 830 0 0 0.35 0.35 {}
+T {Tails and M6 of units 2 and 3, low gain only; minimum tail switches, whose off-current at fast_hot is tens of pA (a 1 x 0.5 um NMOS passes about 1 nA)} 300 830 0 0 0.35 0.35 {}
 T {Compensation device and hold node} 300 1440 0 0 0.35 0.35 {}
 T {M4 in strong inversion for low gm, so a
 full-scale hit moves its current little} 510 1500 0 0 0.25 0.25 {}
@@ -74,18 +74,8 @@ C {devices/lab_pin.sym} 620 730 3 0 {name=l21 lab=s61}
 C {devices/lab_pin.sym} 580 700 0 0 {name=l22 lab=hold}
 C {devices/lab_pin.sym} 620 670 1 0 {name=l23 lab=vdd}
 C {devices/lab_pin.sym} 620 700 0 1 {name=l24 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 380 910 0 0 {name=Ma2 w=0.3u l=1u model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 400 880 1 0 {name=l25 lab=in}
-C {devices/lab_pin.sym} 360 910 0 0 {name=l26 lab=vref}
-C {devices/lab_pin.sym} 400 940 3 0 {name=l27 lab=t2}
-C {devices/lab_pin.sym} 400 910 0 1 {name=l28 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 610 910 0 0 {name=Mb2 w=0.3u l=1u model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 630 880 1 0 {name=l29 lab=hs}
-C {devices/lab_pin.sym} 590 910 0 0 {name=l30 lab=sense}
-C {devices/lab_pin.sym} 630 940 3 0 {name=l31 lab=t2}
-C {devices/lab_pin.sym} 630 910 0 1 {name=l32 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 810 910 0 0 {name=Mt2 w=1u l=0.5u model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 830 880 1 0 {name=l33 lab=t2}
+C {sg13g2_pr/sg13_lv_nmos.sym} 810 910 0 0 {name=Mt2 w=0.15u l=0.13u model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 830 880 1 0 {name=l33 lab=t1}
 C {devices/lab_pin.sym} 790 910 0 0 {name=l34 lab=lg}
 C {devices/lab_pin.sym} 830 940 3 0 {name=l35 lab=j2}
 C {devices/lab_pin.sym} 830 910 0 1 {name=l36 lab=vss}
@@ -99,18 +89,8 @@ C {devices/lab_pin.sym} 1280 880 1 0 {name=l41 lab=k2}
 C {devices/lab_pin.sym} 1240 910 0 0 {name=l42 lab=vbk}
 C {devices/lab_pin.sym} 1280 940 3 0 {name=l43 lab=vss}
 C {devices/lab_pin.sym} 1280 910 0 1 {name=l44 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1480 910 0 0 {name=Ma3 w=0.3u l=1u model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1500 880 1 0 {name=l45 lab=in}
-C {devices/lab_pin.sym} 1460 910 0 0 {name=l46 lab=vref}
-C {devices/lab_pin.sym} 1500 940 3 0 {name=l47 lab=t3}
-C {devices/lab_pin.sym} 1500 910 0 1 {name=l48 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 390 1110 0 0 {name=Mb3 w=0.3u l=1u model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 410 1080 1 0 {name=l49 lab=hs}
-C {devices/lab_pin.sym} 370 1110 0 0 {name=l50 lab=sense}
-C {devices/lab_pin.sym} 410 1140 3 0 {name=l51 lab=t3}
-C {devices/lab_pin.sym} 410 1110 0 1 {name=l52 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 590 1110 0 0 {name=Mt3 w=1u l=0.5u model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 610 1080 1 0 {name=l53 lab=t3}
+C {sg13g2_pr/sg13_lv_nmos.sym} 590 1110 0 0 {name=Mt3 w=0.15u l=0.13u model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 610 1080 1 0 {name=l53 lab=t1}
 C {devices/lab_pin.sym} 570 1110 0 0 {name=l54 lab=lg}
 C {devices/lab_pin.sym} 610 1140 3 0 {name=l55 lab=j3}
 C {devices/lab_pin.sym} 610 1110 0 1 {name=l56 lab=vss}
@@ -129,7 +109,7 @@ C {devices/lab_pin.sym} 1280 1140 3 0 {name=l65 lab=hs}
 C {devices/lab_pin.sym} 1240 1110 0 0 {name=l66 lab=vbk6}
 C {devices/lab_pin.sym} 1280 1080 1 0 {name=l67 lab=s62}
 C {devices/lab_pin.sym} 1280 1110 0 1 {name=l68 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1480 1110 0 0 {name=Me62 w=1u l=0.5u model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1480 1110 0 0 {name=Me62 w=0.15u l=1u model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1500 1140 3 0 {name=l69 lab=s62}
 C {devices/lab_pin.sym} 1460 1110 0 0 {name=l70 lab=lg_n}
 C {devices/lab_pin.sym} 1500 1080 1 0 {name=l71 lab=r62}
@@ -144,7 +124,7 @@ C {devices/lab_pin.sym} 620 1340 3 0 {name=l77 lab=hs}
 C {devices/lab_pin.sym} 580 1310 0 0 {name=l78 lab=vbk6}
 C {devices/lab_pin.sym} 620 1280 1 0 {name=l79 lab=s63}
 C {devices/lab_pin.sym} 620 1310 0 1 {name=l80 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 820 1310 0 0 {name=Me63 w=1u l=0.5u model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 820 1310 0 0 {name=Me63 w=0.15u l=1u model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 840 1340 3 0 {name=l81 lab=s63}
 C {devices/lab_pin.sym} 800 1310 0 0 {name=l82 lab=lg_n}
 C {devices/lab_pin.sym} 840 1280 1 0 {name=l83 lab=r63}
@@ -217,7 +197,7 @@ C {devices/lab_pin.sym} 410 2650 1 0 {name=l135 lab=kq}
 C {devices/lab_pin.sym} 370 2680 0 0 {name=l136 lab=prech}
 C {devices/lab_pin.sym} 410 2710 3 0 {name=l137 lab=vss}
 C {devices/lab_pin.sym} 410 2680 0 1 {name=l138 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 630 2680 0 0 {name=Mkw w=0.15u l=0.13u model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 630 2680 0 0 {name=Mkw w=0.15u l=1u model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 650 2710 3 0 {name=l139 lab=kr}
 C {devices/lab_pin.sym} 610 2680 0 0 {name=l140 lab=hold_n}
 C {devices/lab_pin.sym} 650 2650 1 0 {name=l141 lab=hs}
@@ -261,7 +241,7 @@ C {devices/lab_pin.sym} 1480 3180 0 0 {name=l224 lab=off}
 C {devices/lab_pin.sym} 1520 3150 1 0 {name=l225 lab=vdd}
 C {devices/lab_pin.sym} 1520 3180 0 1 {name=l226 lab=vdd}
 T {boost output steered onto the hold node during acquisition, parked otherwise} 300 3300 0 0 0.35 0.35 {}
-T {transmission gate with half-size dummies, so its release puts almost no charge on the node} 300 3320 0 0 0.25 0.25 {}
+T {transmission gate with a half-size PMOS dummy and a double-size NMOS dummy: the drawn acq wiring couples about 0.5 fF more to the node than acq_n, and with a full-size NMOS dummy the release left the drawn cell's node 0.5 to 0.6 mV low} 300 3320 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 380 3410 0 0 {name=Msb w=0.3u l=0.13u model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 400 3440 3 0 {name=l227 lab=hnode}
 C {devices/lab_pin.sym} 360 3410 0 0 {name=l228 lab=acq_n}
@@ -277,7 +257,7 @@ C {devices/lab_pin.sym} 850 3440 3 0 {name=l235 lab=hnode}
 C {devices/lab_pin.sym} 810 3410 0 0 {name=l236 lab=acq}
 C {devices/lab_pin.sym} 850 3380 1 0 {name=l237 lab=hnode}
 C {devices/lab_pin.sym} 850 3410 0 1 {name=l238 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1060 3410 0 0 {name=Msdn w=0.15u l=0.13u model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1060 3410 0 0 {name=Msdn w=0.6u l=0.13u model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1080 3380 1 0 {name=l239 lab=hnode}
 C {devices/lab_pin.sym} 1040 3410 0 0 {name=l240 lab=acq_n}
 C {devices/lab_pin.sym} 1080 3440 3 0 {name=l241 lab=hnode}
@@ -304,9 +284,9 @@ C {devices/lab_pin.sym} 1040 3590 0 0 {name=l256 lab=on}
 C {devices/lab_pin.sym} 1080 3620 3 0 {name=l257 lab=vss}
 C {devices/lab_pin.sym} 1080 3590 0 1 {name=l258 lab=vss}
 T {Feedback clamp, acquisition only, on its own out pin: the Krummenacher sense input carries only the pairs} 300 3720 0 0 0.35 0.35 {}
-T {diodes between out and in carry a large leakage error, so in stays near its operating point} 300 3740 0 0 0.25 0.25 {}
+T {diodes between out and in carry a large leakage error, so in stays near its operating point; short diodes, whose higher threshold passes almost nothing at the 20 to 25 mV between in and out at fast_hot (0.5 um diodes passed enough there to put the hold node 1 mV low at the end of acquisition)} 300 3740 0 0 0.25 0.25 {}
 T {and the boost does not wind up; half-size dummy on in} 300 3760 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 380 3850 0 0 {name=Mcu w=0.3u l=0.5u model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 380 3850 0 0 {name=Mcu w=0.3u l=0.13u model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 400 3820 1 0 {name=l259 lab=out}
 C {devices/lab_pin.sym} 360 3850 0 0 {name=l260 lab=out}
 C {devices/lab_pin.sym} 400 3880 3 0 {name=l261 lab=cu}
@@ -316,7 +296,7 @@ C {devices/lab_pin.sym} 630 3820 1 0 {name=l263 lab=cu}
 C {devices/lab_pin.sym} 590 3850 0 0 {name=l264 lab=acq}
 C {devices/lab_pin.sym} 630 3880 3 0 {name=l265 lab=in}
 C {devices/lab_pin.sym} 630 3850 0 1 {name=l266 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 830 3850 0 0 {name=Mcd w=0.3u l=0.5u model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 830 3850 0 0 {name=Mcd w=0.3u l=0.13u model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 850 3820 1 0 {name=l267 lab=in}
 C {devices/lab_pin.sym} 810 3850 0 0 {name=l268 lab=in}
 C {devices/lab_pin.sym} 850 3880 3 0 {name=l269 lab=cd}
@@ -361,24 +341,3 @@ C {devices/lab_pin.sym} 2720 2030 3 0 {name=l420 lab=nc}
 C {devices/lab_pin.sym} 2680 2000 0 0 {name=l421 lab=hnode}
 C {devices/lab_pin.sym} 2720 1970 1 0 {name=l422 lab=vdd}
 C {devices/lab_pin.sym} 2720 2000 0 1 {name=l423 lab=vdd}
-C {devices/capa.sym} 320 2920 0 0 {name=Cwire_hs value=2f lvs_ignore=true}
-C {devices/lab_pin.sym} 320 2890 1 0 {name=l143 lab=hs}
-C {devices/lab_pin.sym} 320 2950 3 0 {name=l144 lab=vss}
-C {devices/capa.sym} 450 2920 0 0 {name=Cwire_hnode value=1f lvs_ignore=true}
-C {devices/lab_pin.sym} 450 2890 1 0 {name=l145 lab=hnode}
-C {devices/lab_pin.sym} 450 2950 3 0 {name=l146 lab=vss}
-C {devices/capa.sym} 580 2920 0 0 {name=Cwire_hb value=1f lvs_ignore=true}
-C {devices/lab_pin.sym} 580 2890 1 0 {name=l279 lab=hb}
-C {devices/lab_pin.sym} 580 2950 3 0 {name=l280 lab=vss}
-C {devices/capa.sym} 710 2920 0 0 {name=Cwire_tb value=1f lvs_ignore=true}
-C {devices/lab_pin.sym} 710 2890 1 0 {name=l281 lab=tb}
-C {devices/lab_pin.sym} 710 2950 3 0 {name=l282 lab=vss}
-C {devices/capa.sym} 840 2920 0 0 {name=Cwire_kd value=0.5f lvs_ignore=true}
-C {devices/lab_pin.sym} 840 2890 1 0 {name=l283 lab=kd}
-C {devices/lab_pin.sym} 840 2950 3 0 {name=l284 lab=vss}
-C {devices/capa.sym} 970 2920 0 0 {name=Cwire_cu value=0.5f lvs_ignore=true}
-C {devices/lab_pin.sym} 970 2890 1 0 {name=l285 lab=cu}
-C {devices/lab_pin.sym} 970 2950 3 0 {name=l286 lab=vss}
-C {devices/capa.sym} 1100 2920 0 0 {name=Cwire_cd value=0.5f lvs_ignore=true}
-C {devices/lab_pin.sym} 1100 2890 1 0 {name=l287 lab=cd}
-C {devices/lab_pin.sym} 1100 2950 3 0 {name=l288 lab=vss}
