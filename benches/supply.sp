@@ -30,9 +30,15 @@ Xlg    in2 out2 en hi lo ib2 vdd2 0 preamp
 Xdet2  in2 detector ileak=10n
 Cl2    out2 0 20f
 
+* The step cap leaves the averaging windows without time points at their
+* edges, so a dummy source places breakpoints there.
+Vmark  marks 0 pwl(0 0 35u 0 39.9u 0 55u 0 60u 0)
+
 .control
 save i(vdd1) i(vdd2) v(vdd1) v(vdd2)
-tran 10n 60u
+* The step cap of 100 ns lifts the default of one print step and cuts the run
+* time. The enable edges set their own breakpoints.
+tran 10n 60u 0 100n
 let p1 = -i(vdd1) * v(vdd1)
 let p2 = -i(vdd2) * v(vdd2)
 let i1 = -i(vdd1)
