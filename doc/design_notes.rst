@@ -508,9 +508,19 @@ fast_hot, tt and slow_cold before (signoff sim), 0.707 mV at worst after
 422.205 mV of level read at 76 to 80 us, 1.826, 1.147 and 422.204 mV read
 at 56 to 60 us (circuits that differ only in the pre-charge and
 acquisition timers, which a settled baseline does not see).
-make signoff then took 27 min 13 s (190 min of processor time). A 10 ns cap
-on the linearity testbench moved the high-gain error at tt from 0.88 to
-0.58 % and was not taken.
+make signoff then took 27 min 13 s (190 min of processor time), and the
+clean-clone CI run 33 min 22 s: the linearity mismatch samples were queued
+after every other run, and the last two ran alone for about 200 s. The
+linearity mismatch rows now stand first among the own rows, and the supply
+testbench has the same cap (power and gated current within 0.002 nA and
+0.0001 uW of the run without it at tt and fast_hot, signoff sim). The
+clean-clone CI run of this revision (commit 0e2a748, empty HOME, 8 cores)
+then took 27 min 37 s.
+Not taken: a 10 ns cap on the linearity testbench (high-gain error at tt
+0.88 to 0.58 %), and breakpoints every 1 ns for 150 ns after each hit with a
+4 or 10 ns cap (0.92 and 0.86 % in high and low gain, against 0.88 and
+0.58 %, the same with either cap; ngspice runs of the testbench's deck).
+The linearity figures thus carry about 0.3 points of numerical spread.
 
 39. Break of the Krummenacher stability testbench in acquisition
 ================================================================

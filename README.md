@@ -52,11 +52,11 @@ The top-level subcircuit `preamp` has the following ports.
 ## 3. Results
 
 The following table holds the figures of `signoff run signoff/preamp.toml`
-in a run of `make signoff` on this revision, made on 25 December 2026 (its
-`spec/table.md`). Every whole-circuit testbench simulates the extracted
-netlists of both drawn cells, csa_core and krum_fb (kit junction areas and
-extracted wiring capacitance), with the schematic netlists of bias_gate and
-range_sw. The model does not exist yet. ENC and power are specified at tt
+in the clean-clone run of `bash .ci/run` on this revision's circuit (commit
+0e2a748, 25 December 2026, empty HOME, 8 cores; its `spec/table.md`).
+Every whole-circuit testbench simulates the extracted netlists of both drawn
+cells, csa_core and krum_fb (kit junction areas and extracted wiring
+capacitance), with the schematic netlists of bias_gate and range_sw. The model does not exist yet. ENC and power are specified at tt
 only, and off_current is taken at 40 C at each corner.
 
 | row | limit | unit | worst | where | status | netlists |
@@ -102,9 +102,9 @@ reasons.
 | gate_off_2ms rows | gate_off | 10 nA 7.44 mV at fast_hot, 0 nA 235 mV at fast_hot, missed |
 | own mismatch rows, 10 samples at tt | mismatch_shift, mismatch_gain, linearity, mismatch_wake | shift, linearity and charge gain met (charge gain 23.02 mV/ke at the lowest sample); wake after a first enable and a warm wake missed (816 and 69.8 mV) |
 
-The verdict of that run is SIGNOFF OPEN once the pending list matches it. In
-the same run `signoff/csa_core.toml` and `signoff/krum_fb.toml` gave SIGNOFF
-PASS; the `make signoff` run took 27 min 13 s of wall time on 8 cores. The
+The verdict of that run is SIGNOFF OPEN. In the same run
+`signoff/csa_core.toml` and `signoff/krum_fb.toml` gave SIGNOFF PASS, and
+the whole CI run took 27 min 37 s of wall time on 8 cores. The
 Krummenacher margins are those of the break at sense with the acquisition
 clamp on its own pin (design notes, section 39).
 The corner crossings, run outside CI on the earlier circuit with krum_fb as
@@ -126,7 +126,7 @@ extraction. The following table holds the figures of the drawn cells.
 | DRC, kit KLayout deck | 0 violations | 0 violations |
 | LVS against the schematic | match | match |
 | area | 223.8 um2 | 4698.8 um2 |
-| phase margin, extracted (deg) | CORE_PM | 47.7, 46.1, 47.6 at tt, slow_cold, fast_hot |
+| phase margin, extracted (deg) | 81.1, 89.1, 85.2 at tt, slow_cold, fast_hot | 47.7, 46.1, 47.6 at tt, slow_cold, fast_hot |
 
 ## 4. Use
 
