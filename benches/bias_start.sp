@@ -42,7 +42,7 @@ Vmark  marks 0 pwl(0 0 22.5u 0 82.5u 0 120u 0 122u 0)
 .control
 save v(xamp1.xloop.prech) v(xamp1.acq) v(xamp1.acq_n) v(xamp2.xloop.prech) v(xamp2.acq) v(xamp1.xloop.vbk) v(xamp1.xloop.vbk6) v(xamp1.xloop.vref) v(xamp2.xloop.vbk) v(xamp2.xloop.vbk6) v(xamp2.xloop.vref) v(vdd)
 * The step cap of 100 ns lifts the default of one print step and cuts the run
-* time. The enable edges and hits set their own breakpoints.
+* time. The enable edges set their own breakpoints.
 tran 5n 122u 0 100n
 
 * sequencer edges

@@ -28,7 +28,7 @@ Vmark  marks 0 pwl(0 0 64.9u 0 64.99u 0 89.7u 0 89.99u 0)
 .control
 save v(out1) v(out2)
 * The step cap of 100 ns lifts the default of one print step and cuts the run
-* time. The enable edges and hits set their own breakpoints.
+* time. The enable edges set their own breakpoints.
 tran 5n 90u 0 100n
 foreach k 1 2
   let early = -10
