@@ -582,7 +582,10 @@ Fix: one tail unit on vbk, mirrored 1:1 by two short PMOS devices onto a
 1.5 x 1.5 um capacitor, so pre-charge lasts until vbk is up. With a
 1.8 x 1.8 um capacitor the Krummenacher stability testbench stopped at
 slow_cold (time step too small at the end of pre-charge in its settling
-transient). Pre-charge lasts 0.56, 0.83 and 0.96 us at fast_hot, tt and
+transient), and with the 1.5 x 1.5 um capacitor it stopped the same way at
+tt; a 1 Tohm shunt on every node, as the other two stability testbenches
+have, cleared it (47.7, 46.1 and 47.6 deg at tt, slow_cold and fast_hot,
+signoff sim). Pre-charge lasts 0.56, 0.83 and 0.96 us at fast_hot, tt and
 slow_cold after a warm wake (ngspice runs of the wake deck at fast_hot and tt,
 bias_start testbench at slow_cold).
 
