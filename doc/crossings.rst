@@ -84,6 +84,11 @@ over the resistor spread. The mend needs a drain-voltage reference that
 tracks the devices (a triode replica of M1 in place of Rcn) or a higher
 baseline at fast corners, and is open in the pending list.
 
+The present circuit, with both cells extracted, misses at fast devices with
+wcs passives too, in high-gain charge gain and in high-gain linearity, for
+the same cause. The figures of this record are those of the earlier circuit;
+``make crossings`` has not been run on the present one.
+
 The first-enable vref error misses at every crossing, as
 at the sign-off corners, because the vref chain lengthened for matching
 settles late. Both are open in the pending list.

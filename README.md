@@ -69,8 +69,8 @@ only, and off_current is taken at 40 C at each corner.
 | baseline_sigma | at most 5 | mV | 11.4 | tt, 30 samples | missed (stretch) | both cells extracted |
 | phase_margin_high_gain | at least 45 | deg | 63.3 | fast_hot | met | both cells extracted |
 | phase_margin_low_gain | at least 45 | deg | 69.0 | fast_hot | met | both cells extracted |
-| wake_baseline | at most 5 | mV | 0.71 | slow_cold | met | both cells extracted |
-| wake_amplitude | at most 5 | % | 0.11 | fast_hot | met | both cells extracted |
+| wake_baseline | at most 5 | mV | 0.71 | slow_cold, after a 50 us gate-off in high gain | met | both cells extracted |
+| wake_amplitude | at most 5 | % | 0.11 | fast_hot, after a 50 us gate-off in high gain | met | both cells extracted |
 | startup | at most 50 | us | 34.0 | slow_cold | met | both cells extracted |
 | power_high_gain | at most 15 | uW | 12.9 | tt | met | both cells extracted |
 | power_low_gain | at most 15 | uW | 12.9 | tt | met | both cells extracted |
@@ -99,7 +99,7 @@ reasons.
 | lifted_hold, hold_at_vdd | wake_hold | each met at one corner; lifted hold 124.7 mV at tt, hold at vdd 652 mV at slow_cold |
 | warm_0na, warm_1na, warm_10na | wake_warm | met at every corner (at most 4.01 mV) |
 | gated_leak rows (leakage stepped while gated: 10 to 0, 0 to 10, 1 to 2 nA) | wake_leak | 1 to 2 nA met; 10 to 0 nA 404 mV and 0 to 10 nA 26.7 mV missed |
-| gate_off_2ms rows | gate_off | 10 nA 7.44 mV at fast_hot, 0 nA 235 mV at fast_hot, missed |
+| gate_off_2ms rows | gate_off | 10 nA 7.44 mV at fast_hot, 0 nA 235 mV at fast_hot, missed; at 10 nA a gate-off of 500 us already misses the wake baseline with fast devices at 40 C, in both ranges (not a row of this run) |
 | own mismatch rows, 10 samples at tt | mismatch_shift, mismatch_gain, linearity, mismatch_wake | shift, linearity and charge gain met (charge gain 23.02 mV/ke at the lowest sample); wake after a first enable and a warm wake missed (816 and 69.8 mV) |
 
 The verdict of that run is SIGNOFF OPEN. In the same run
@@ -126,7 +126,7 @@ extraction. The following table holds the figures of the drawn cells.
 | DRC, kit KLayout deck | 0 violations | 0 violations |
 | LVS against the schematic | match | match |
 | area | 223.8 um2 | 4698.8 um2 |
-| phase margin, extracted (deg) | 81.1, 89.1, 85.2 at tt, slow_cold, fast_hot | 47.7, 46.1, 47.6 at tt, slow_cold, fast_hot |
+| phase margin, extracted (deg) | 81.1, 89.1, 85.2 at tt, slow_cold, fast_hot; the slow_cold figure is high gain alone, because the low-gain cases there are not read (stability_phase_unwrap) | 47.7, 46.1, 47.6 at tt, slow_cold, fast_hot |
 
 ## 4. Use
 
